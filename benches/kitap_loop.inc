@@ -1,0 +1,146 @@
+* ------------------------------------------------------------------------------
+* kitap_loop.inc : whole-loop test fixture around kitap_core
+* ------------------------------------------------------------------------------
+
+* Parameters set by the including deck: start_code, delay, amplitude,
+* release, pss and the ic_* node values of the steady-state pre-run.
+
+.include $ROOT/spice/kitap_quadgen.spice
+.include $ROOT/spice/kitap_interp.spice
+.include $ROOT/spice/kitap_core.spice
+
+* ==============================================================================
+* Supplies and reference clock
+* ==============================================================================
+
+Vdd        vdd      0  {vdd}
+Vddd       vddd     0  {vddd}
+
+* clk200 starts high and falls at 2.5 ns, so the reset state of the divider
+* equals its running state at every multiple of 10 ns
+Vclk       clk_src  0  pulse({vdd} 0 2.475n 50p 50p 2.45n 5n)
+Rclk       clk_src  clk200  50
+
+* divider reset released while clk200 is high
+Vrst       rst_src  0  pwl(0 0 1n 0 1.05n {vdd})
+Rrst       rst_src  rst_n  1k
+
+* ==============================================================================
+* Steady-state pre-run: bias, triangles and gate lines alone
+* ==============================================================================
+
+.if (pss == 1)
+
+* channel signs of the start code
+Vneg_a     neg_a    0  {vddd*((floor(start_code/64) == 1) + (floor(start_code/64) == 2))}
+Vneg_b     neg_b    0  {vddd*(floor(start_code/64) >= 2)}
+Xcore      vdd 0 clk200 rst_n neg_a neg_b kitap_pss
+
+.subckt kitap_pss vdd vss clk200 rst_n neg_a neg_b
+Xbias      vdd vss vbn vbp vcm vgate kitap_bias
+Xquad      vdd vss clk200 rst_n vbn vbp vcm tri0 tri1 tri2 tri3 ph0 ph1 ph2 ph3
++          kitap_quadgen
+Xinterp    vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate kitap_pss_input
+.ends kitap_pss
+
+.subckt kitap_pss_input vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate
+Xinput     vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate ga_p ga_n gb_p gb_n
++          kitap_pi_input
+* gate-line load of the array, pre-run only
+Cga_p      ga_p     vss  0.4p
+Cga_n      ga_n     vss  0.4p
+Cgb_p      gb_p     vss  0.4p
+Cgb_n      gb_n     vss  0.4p
+.ends kitap_pss_input
+
+.else
+
+* ==============================================================================
+* Whole loop
+* ==============================================================================
+
+* tone, 1 kOhm a side, starting at a rising zero crossing so that the
+* slicer's coupling starts with no charge error
+Vsig_p     sig_src_p  0  sin({vdd/2} {amplitude/2} 100meg {delay} 0 0)
+Vsig_n     sig_src_n  0  sin({vdd/2} {-amplitude/2} 100meg {delay} 0 0)
+Rsig_p     sig_src_p  sig_p  1k
+Rsig_n     sig_src_n  sig_n  1k
+
+Xcore      vdd 0 clk200 rst_n sig_p sig_n neg_a neg_b therm0 therm1 therm2
++ therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12
++ therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21
++ therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
++ therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39
++ therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48
++ therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57
++ therm58 therm59 therm60 therm61 therm62 therm63 pi_clk late ph0 kitap_core
+
+* logic inputs
+Vlogic_rst logic_rst 0  pwl(0 0 1n 0 1.05n {vdd})
+Vload      load     0  pwl(0 {vdd} {release} {vdd} {release+50p} 0)
+Vload_code0 load_code0 0 {vdd*(floor(start_code/1)-2*floor(start_code/2))}
+Vload_code1 load_code1 0 {vdd*(floor(start_code/2)-2*floor(start_code/4))}
+Vload_code2 load_code2 0 {vdd*(floor(start_code/4)-2*floor(start_code/8))}
+Vload_code3 load_code3 0 {vdd*(floor(start_code/8)-2*floor(start_code/16))}
+Vload_code4 load_code4 0 {vdd*(floor(start_code/16)-2*floor(start_code/32))}
+Vload_code5 load_code5 0 {vdd*(floor(start_code/32)-2*floor(start_code/64))}
+Vload_code6 load_code6 0 {vdd*(floor(start_code/64)-2*floor(start_code/128))}
+Vload_code7 load_code7 0 {vdd*(floor(start_code/128)-2*floor(start_code/256))}
+
+abridge_in [pi_clk logic_rst load late] [d_pi_clk d_rst_n d_load d_late] logic_in
+abridge_code [load_code7 load_code6 load_code5 load_code4 load_code3
++ load_code2 load_code1 load_code0] [d_load_code7 d_load_code6 d_load_code5
++ d_load_code4 d_load_code3 d_load_code2 d_load_code1 d_load_code0] logic_in
+.model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
+
+* integrator; its registered outputs are due 2 ns after pi_clk
+.model kitap_ctrl d_cosim (simulation="$ROOT/build/cosim/kitap_ctrl_cosim.so" delay=2n)
+actrl [d_load_code7 d_load_code6 d_load_code5 d_load_code4 d_load_code3
++ d_load_code2 d_load_code1 d_load_code0 d_late d_load d_rst_n d_pi_clk]
++ [d_locked d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_neg_b d_neg_a d_therm63 d_therm62 d_therm61 d_therm60 d_therm59 d_therm58
++ d_therm57 d_therm56 d_therm55 d_therm54 d_therm53 d_therm52 d_therm51
++ d_therm50 d_therm49 d_therm48 d_therm47 d_therm46 d_therm45 d_therm44
++ d_therm43 d_therm42 d_therm41 d_therm40 d_therm39 d_therm38 d_therm37
++ d_therm36 d_therm35 d_therm34 d_therm33 d_therm32 d_therm31 d_therm30
++ d_therm29 d_therm28 d_therm27 d_therm26 d_therm25 d_therm24 d_therm23
++ d_therm22 d_therm21 d_therm20 d_therm19 d_therm18 d_therm17 d_therm16
++ d_therm15 d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9
++ d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1
++ d_therm0] kitap_ctrl
+
+* line drivers on the logic rail
+abridge_out [d_neg_a d_neg_b d_therm0 d_therm1 d_therm2 d_therm3 d_therm4
++ d_therm5 d_therm6 d_therm7 d_therm8 d_therm9 d_therm10 d_therm11 d_therm12
++ d_therm13 d_therm14 d_therm15 d_therm16 d_therm17 d_therm18 d_therm19
++ d_therm20 d_therm21 d_therm22 d_therm23 d_therm24 d_therm25 d_therm26
++ d_therm27 d_therm28 d_therm29 d_therm30 d_therm31 d_therm32 d_therm33
++ d_therm34 d_therm35 d_therm36 d_therm37 d_therm38 d_therm39 d_therm40
++ d_therm41 d_therm42 d_therm43 d_therm44 d_therm45 d_therm46 d_therm47
++ d_therm48 d_therm49 d_therm50 d_therm51 d_therm52 d_therm53 d_therm54
++ d_therm55 d_therm56 d_therm57 d_therm58 d_therm59 d_therm60 d_therm61
++ d_therm62 d_therm63] [neg_a neg_b therm0 therm1 therm2 therm3 therm4 therm5
++ therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
++ therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
++ therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33
++ therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42
++ therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51
++ therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
++ therm61 therm62 therm63] logic_out
+.model logic_out dac_bridge (out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
+
+* code readout, for measurement only
+abridge_code_out [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_locked] [code0 code1 code2 code3 code4 code5 code6 code7 locked] readout
+.model readout dac_bridge (out_low=0 out_high=1 t_rise=10p t_fall=10p)
+Bcode      code     0  v=v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)
++                      +32*v(code5)+64*v(code6)+128*v(code7)
+
+* ==============================================================================
+* Start from the pre-run's periodic steady state
+* ==============================================================================
+
+.ic v(xcore.tri0)={ic_tri0} v(xcore.tri1)={ic_tri1} v(xcore.tri2)={ic_tri2} v(xcore.tri3)={ic_tri3}
+.ic v(xcore.xinterp.ga_p)={ic_ga_p} v(xcore.xinterp.ga_n)={ic_ga_n}
+.ic v(xcore.xinterp.gb_p)={ic_gb_p} v(xcore.xinterp.gb_n)={ic_gb_n}
+
+.endif

@@ -1,0 +1,1 @@
+../../rtl/kitap_ctrl_cosim.sv
