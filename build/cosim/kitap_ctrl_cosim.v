@@ -1,1 +1,0 @@
-../../rtl/kitap_ctrl_cosim.sv

@@ -1,38 +1,0 @@
-* The cells of bench startup
-* kitap_bias
-.subckt kitap_bias vdd vss vbn vbp vcm vgate
-XM1 ncore ncore vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM2 pcore ncore nsrc vss sg13_lv_nmos w=32u l=1u ng=4 as=9.28p ad=9.28p ps=64.58u pd=64.58u
-XR1 nsrc vss vss rsil w=0.5u l=1520u b=0
-XM3 pcore pcore vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM4 ncore pcore vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM7 nstart vss vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-XM8 nstart ncore vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM9 pcore nstart ncore vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
-XM15 vbn pcore vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u
-XM16 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM17 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM18 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM19 vbn vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM10 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM11 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM12 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM13 vbp vbp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XM14 vbp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM20 vbp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM21 vbp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XM22 vbp vbn vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XR2 vdd nvcm1 vss rppd w=2u l=200u b=0
-XR3 nvcm1 vcm vss rppd w=2u l=200u b=0
-XR4 vcm nvcm2 vss rppd w=2u l=200u b=0
-XR5 nvcm2 vss vss rppd w=2u l=200u b=0
-XC1 vcm vss cap_cmim w=30u l=30u
-XR6 vdd ngate1 vss rppd w=2u l=200u b=0
-XR7 ngate1 vgate vss rppd w=2u l=200u b=0
-XR8 vgate ngate2 vss rppd w=2u l=200u b=0
-XR9 ngate2 ngate3 vss rppd w=2u l=200u b=0
-XR10 ngate3 ngate4 vss rppd w=2u l=200u b=0
-XR11 ngate4 ngate5 vss rppd w=2u l=200u b=0
-XR12 ngate5 vss vss rppd w=2u l=200u b=0
-XC2 vgate vss cap_cmim w=30u l=30u
-.ends kitap_bias
