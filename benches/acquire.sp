@@ -27,7 +27,7 @@ alterparam start_code=$&start_default
 reset
 save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3
 +    xcore.xinterp.ga_p xcore.xinterp.ga_n xcore.xinterp.gb_p xcore.xinterp.gb_n
-tran 20p 1.5u
+tran 0.1n 1.5001u
 foreach node tri0 tri1 tri2 tri3
   meas tran ic_$node find v(xcore.$node) at=1.5u
 end
@@ -46,8 +46,8 @@ alterparam pss=0
 reset
 
 * whole loop, 0.1 us of settling then 160 cycles
-save pi_clk code xcore.ph0
-tran 20p 1.71u
+save pi_clk code ph0
+tran 0.1n 1.71u
 
 * code in force at each rising pi_clk edge after release
 shell rm -f codes.txt
@@ -76,7 +76,7 @@ while cycle < 160
 end
 
 * first ph0 edge after reset, and coarse steps per pi_clk edge
-meas tran first_ph0 when v(xcore.ph0)=vhalf rise=1
+meas tran first_ph0 when v(ph0)=vhalf rise=1
 let first_ph0_edge_ns = first_ph0 * 1e9
 echo "first_ph0_edge_ns = $&first_ph0_edge_ns"
 echo "start_code = $&first_code"

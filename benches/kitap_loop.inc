@@ -4,6 +4,10 @@
 
 * Parameters set by the including deck: start_code, delay, amplitude,
 * release, pss and the ic_* node values of the steady-state pre-run.
+* The pre-run holds bias, quadgen and pi_input. Both runs start with the
+* divider in reset and clk200 high, the state that the running divider passes
+* through at every multiple of 10 ns, so the pre-run's values at a multiple of
+* 10 ns are a periodic steady state of the main run's start.
 
 .include $ROOT/spice/kitap_quadgen.spice
 .include $ROOT/spice/kitap_interp.spice
@@ -31,9 +35,10 @@ Rrst       rst_src  rst_n  1k
 
 .if (pss == 1)
 
-* channel signs of the start code
-Vneg_a     neg_a    0  {vddd*((floor(start_code/64) == 1) + (floor(start_code/64) == 2))}
-Vneg_b     neg_b    0  {vddd*(floor(start_code/64) >= 2)}
+* The logic holds code 0 until the first pi_clk edge of the main run, so the
+* pre-run keeps both channel signs at code 0 too.
+Vneg_a     neg_a    0  0
+Vneg_b     neg_b    0  0
 Xcore      vdd 0 clk200 rst_n neg_a neg_b kitap_pss
 
 .subckt kitap_pss vdd vss clk200 rst_n neg_a neg_b
@@ -52,6 +57,11 @@ Cga_n      ga_n     vss  0.4p
 Cgb_p      gb_p     vss  0.4p
 Cgb_n      gb_n     vss  0.4p
 .ends kitap_pss_input
+
+* start near the mean levels, so the long time constants have little to undo
+.ic v(xcore.tri0)={vdd/2} v(xcore.tri1)={vdd/2} v(xcore.tri2)={vdd/2} v(xcore.tri3)={vdd/2}
+.ic v(xcore.xinterp.ga_p)={vdd*5/7} v(xcore.xinterp.ga_n)={vdd*5/7}
+.ic v(xcore.xinterp.gb_p)={vdd*5/7} v(xcore.xinterp.gb_n)={vdd*5/7}
 
 .else
 

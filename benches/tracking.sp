@@ -26,6 +26,26 @@ shell rm -f tracking.txt
 let lsb = 39.0625e-12
 let zero_lock = lock_default
 
+* pre-run to periodic steady state
+save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3
++    xcore.xinterp.ga_p xcore.xinterp.ga_n xcore.xinterp.gb_p xcore.xinterp.gb_n
+tran 0.1n 1.5001u
+foreach node tri0 tri1 tri2 tri3
+  meas tran ic_$node find v(xcore.$node) at=1.5u
+end
+foreach node ga_p ga_n gb_p gb_n
+  meas tran ic_$node find v(xcore.xinterp.$node) at=1.5u
+end
+alterparam ic_tri0=$&ic_tri0
+alterparam ic_tri1=$&ic_tri1
+alterparam ic_tri2=$&ic_tri2
+alterparam ic_tri3=$&ic_tri3
+alterparam ic_ga_p=$&ic_ga_p
+alterparam ic_ga_n=$&ic_ga_n
+alterparam ic_gb_p=$&ic_gb_p
+alterparam ic_gb_n=$&ic_gb_n
+alterparam pss=0
+
 foreach applied 0 1.3e-9 4.6e-9 8.1e-9
 
   * preset within 8 codes of the expected lock
@@ -34,33 +54,11 @@ foreach applied 0 1.3e-9 4.6e-9 8.1e-9
   let preset = preset - 256 * floor(preset / 256)
   alterparam start_code=$&preset
   alterparam delay=$applied
-  alterparam pss=1
-  reset
-
-  * pre-run to periodic steady state
-  save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3
-  +    xcore.xinterp.ga_p xcore.xinterp.ga_n xcore.xinterp.gb_p xcore.xinterp.gb_n
-  tran 20p 1.5u
-  foreach node tri0 tri1 tri2 tri3
-    meas tran ic_$node find v(xcore.$node) at=1.5u
-  end
-  foreach node ga_p ga_n gb_p gb_n
-    meas tran ic_$node find v(xcore.xinterp.$node) at=1.5u
-  end
-  alterparam ic_tri0=$&ic_tri0
-  alterparam ic_tri1=$&ic_tri1
-  alterparam ic_tri2=$&ic_tri2
-  alterparam ic_tri3=$&ic_tri3
-  alterparam ic_ga_p=$&ic_ga_p
-  alterparam ic_ga_n=$&ic_ga_n
-  alterparam ic_gb_p=$&ic_gb_p
-  alterparam ic_gb_n=$&ic_gb_n
-  alterparam pss=0
   reset
 
   * whole loop, 0.1 us of settling then 64 cycles
   save pi_clk code vdd#branch
-  tran 20p 0.75u
+  tran 0.1n 0.75u
 
   let delay_ps = $applied * 1e12
   let from = release_time

@@ -33,8 +33,8 @@ XM9  pcore  nstart ncore  vss  sg13_lv_nmos w=1u   l=1u  ng=1 as=0.29p  ad=0.29p
 * Outputs
 * ==============================================================================
 
-* Each output is four unit diodes at 5 uA. The 20 uA branch charges the
-* mirror gates of every block, so the outputs settle as fast as the core.
+* Each output is four unit diodes at 5 uA, so a 20 uA branch charges the
+* mirror gates of every block within the start-up time.
 
 * vbn, unit NMOS diode 2u/2u
 XM15 vbn    pcore  vdd    vdd  sg13_lv_pmos w=16u  l=2u  ng=2 as=4.64p  ad=4.64p  ps=32.58u pd=32.58u
@@ -49,7 +49,8 @@ XM11 vbp    vbp    vdd    vdd  sg13_lv_pmos w=4u   l=2u  ng=1 as=1.16p  ad=1.16p
 XM12 vbp    vbp    vdd    vdd  sg13_lv_pmos w=4u   l=2u  ng=1 as=1.16p  ad=1.16p  ps=8.58u  pd=8.58u
 XM13 vbp    vbp    vdd    vdd  sg13_lv_pmos w=4u   l=2u  ng=1 as=1.16p  ad=1.16p  ps=8.58u  pd=8.58u
 
-* vbp sink, unit copies of the vbn diode
+* vbp sink, unit copies of the vbn diode. Copies must be 2 um wide, because
+* one 8 um device ran 27 % high on the narrow-width threshold shift.
 XM14 vbp    vbn    vss    vss  sg13_lv_nmos w=2u   l=2u  ng=1 as=0.58p  ad=0.58p  ps=4.58u  pd=4.58u
 XM20 vbp    vbn    vss    vss  sg13_lv_nmos w=2u   l=2u  ng=1 as=0.58p  ad=0.58p  ps=4.58u  pd=4.58u
 XM21 vbp    vbn    vss    vss  sg13_lv_nmos w=2u   l=2u  ng=1 as=0.58p  ad=0.58p  ps=4.58u  pd=4.58u

@@ -36,7 +36,8 @@ XM16  rstn    rst     vss     vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1 as=0.145p  
 * Slave latch, transparent while clk is high
 * ==============================================================================
 
-* data, forced low by reset
+* data, forced low by reset. The NAND pull-down is twice the NOR's, so
+* sx and sxb fall at the same speed and ph0 and ph2 rise together.
 XM17  sd1     mxb     vdd     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.58p   ad=0.58p   ps=4.58u   pd=4.58u
 XM18  sd      rst     sd1     vdd  sg13_lv_pmos w=2u    l=0.13u ng=1 as=0.58p   ad=0.58p   ps=4.58u   pd=4.58u
 XM19  sd      mxb     vss     vss  sg13_lv_nmos w=1u    l=0.13u ng=1 as=0.29p   ad=0.29p   ps=2.58u   pd=2.58u

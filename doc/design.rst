@@ -1,0 +1,84 @@
+================================================================================
+KITAP design
+================================================================================
+
+1. Operation
+================================================================================
+
+KITAP is a bang-bang delay-locked loop that aligns the rising edge of its
+recovered clock ``pi_clk`` with the rising zero crossing of a 100 MHz tone and
+reports the phase as an 8-bit code. One LSB is 1.40625 degrees, or 39.0625 ps
+at 100 MHz. The architecture follows the published loop in *Multimodal
+Portable Functional Brain Imaging Chip* (section II.C, Fig. 8 to 10), which was
+built in 0.18 um at 1.8 V. KITAP moves it to sg13_lv devices on IHP SG13G2 at
+1.2 V.
+
+A static divide-by-two turns the 200 MHz reference into four square waves
+``ph0`` to ``ph3`` in quadrature. Four charge pumps integrate them into
+triangles on cap_cmim. The interpolator weights the in-phase pair (``tri0``
+against ``tri2``) and the quadrature pair (``tri1`` against ``tri3``) with a
+64-unit current-steering array and sums the result into a resistive load. A
+squarer turns the sum into ``pi_clk``. On each rising edge of ``pi_clk`` the
+slicer samples the tone, so a high decision means that the clock is late. Two
+latches retime the decision on the falling edge, and the integrator, which
+runs on ``pi_clk`` itself, steps the code down when late and up when early.
+
+.. code-block:: text
+
+    clk200 -> divider -> 4 pumps -> tri0..3 -> pi_input -> pi_array -> squarer -> pi_clk
+    rst_n  ->  ph0..3                          (signs,     (64 units)               |
+                                                coupling)                            |
+    sig_p, sig_n -> slicer <---------------------------------------------------------+
+                      | dec
+                    retime -> late -> kitap_ctrl -> therm[63:0], neg_a, neg_b
+    kitap_bias -> vbn, vbp, vcm, vgate
+
+1.1 Linear interpolation
+------------------------------------------------------------------------------
+
+Within a quadrant both selected triangles run on straight segments of equal
+slope. The zero crossing of ``n_I f(tri_I) + n_Q f(tri_Q)`` then moves by
+``n_Q/64`` of 90 degrees, provided that every conducting pair has the same
+transfer ``f``. Each of the 64 units therefore owns two small pairs, one on
+each channel, and steers its single unit current into one of them. A pair is
+never shared between units, so a phase is weighted by its unit count and not
+by the transconductance of a shared tail, which would grow with the square
+root of the count and leave about 3 LSB of INL.
+
+1.2 Code and sign chain
+------------------------------------------------------------------------------
+
+For a code ``c`` the quadrant is ``q = c[7:6]`` and the position is
+``k = c[5:0]``. The following table gives the decoding.
+
+=================  ==========================  ==========================
+Signal             Even quadrant               Odd quadrant
+=================  ==========================  ==========================
+units on tri1/3    ``k``                       ``64 - k``
+``neg_a``          ``q[1] xor q[0]``           ``q[1] xor q[0]``
+``neg_b``          ``q[1]``                    ``q[1]``
+=================  ==========================  ==========================
+
+A channel changes sign only while it carries no units, and code 255 wraps to
+0 in the same way. The divider gives ``ph0`` from the slave, ``ph1`` from the
+master's complement, ``ph2`` from the slave's complement and ``ph3`` from the
+master, so ``ph(p+1)`` lags ``ph(p)`` by 90 degrees. A higher code therefore
+delays ``pi_clk``, a late decision lowers the code, and the loop settles on
+the tone's rising crossing. Reset holds both divider latches low, so the phase
+of ``ph0`` against ``clk200`` is fixed by the reset release. ``ph0`` leaves
+``kitap_core`` as a port, to serve as the modulation clock of the light
+source, so the tone follows the divider's phase whichever reference edge the
+reset released.
+
+1.3 Integrator
+------------------------------------------------------------------------------
+
+``kitap_ctrl`` holds an accumulator of 8 integer and 3 fractional bits that
+wraps around the circle. After reset or load it steps 2 LSB a cycle. After 3
+reversals of ``late`` it steps 1/4 LSB, and after 64 such cycles it raises
+``locked``. A run of 32 equal decisions in fine steps means that the tone has
+moved away, so it clears ``locked`` and restores 2 LSB steps. The decoder
+drives ``therm``, ``neg_a`` and ``neg_b`` from flip-flops loaded with the
+decoded next code, so no decoding glitch reaches the array. A decision taken
+at edge ``n`` is retimed by the falling edge, taken by the integrator at edge
+``n+1``, and reaches the array 2 ns later, well before edge ``n+2``.
