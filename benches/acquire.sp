@@ -5,15 +5,19 @@ KITAP acquire bench: whole loop locking from 96 codes or more away
 * ------------------------------------------------------------------------------
 
 .param pss=1
-.param start_code=0 delay=0 amplitude=0.2 release=100n
+.param start_code=0 delay=0 amplitude=0.2 release=50n
 .param ic_tri0=0 ic_tri1=0 ic_tri2=0 ic_tri3=0
 .param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0
 
 * Start 110 codes above the typical lock code (codes are circular)
-.param lock_typical=0
+.param lock_typical=49
 .param start_offset=110
 
 .include $ROOT/benches/kitap_loop.inc
+
+* The whole loop runs a quarter faster with trapezoidal integration than
+* with gear, and it converged at all three corners.
+.option method=trap
 
 .csparam vhalf={vdd/2}
 .csparam release_time={release}
@@ -23,6 +27,8 @@ KITAP acquire bench: whole loop locking from 96 codes or more away
 set noaskquit
 
 * pre-run to periodic steady state
+let first_code = -1
+let steps = 0
 alterparam start_code=$&start_default
 reset
 save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3
@@ -45,15 +51,16 @@ alterparam ic_gb_n=$&ic_gb_n
 alterparam pss=0
 reset
 
-* whole loop, 0.1 us of settling then 160 cycles
+* whole loop, 50 ns of settling then 152 cycles, enough for a lock at
+* cycle 120 to be followed by the 32 cycles that define the final code
 save pi_clk code ph0
-tran 0.1n 1.71u
+tran 0.1n 1.58u
 
 * code in force at each rising pi_clk edge after release
 shell rm -f codes.txt
 let from = release_time
 let cycle = 0
-while cycle < 160
+while cycle < 152
   let edge = -1
   meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
   if edge < 0

@@ -51,11 +51,11 @@ Xinterp    vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate kitap_pss_input
 .subckt kitap_pss_input vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate
 Xinput     vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate ga_p ga_n gb_p gb_n
 +          kitap_pi_input
-* gate-line load of the array, pre-run only
-Cga_p      ga_p     vss  0.4p
-Cga_n      ga_n     vss  0.4p
-Cgb_p      gb_p     vss  0.4p
-Cgb_n      gb_n     vss  0.4p
+* gate-line load of the array (64 unit gates and the wire), pre-run only
+Cga_p      ga_p     vss  0.14p
+Cga_n      ga_n     vss  0.14p
+Cgb_p      gb_p     vss  0.14p
+Cgb_n      gb_n     vss  0.14p
 .ends kitap_pss_input
 
 * start near the mean levels, so the long time constants have little to undo
@@ -137,11 +137,11 @@ abridge_out [d_neg_a d_neg_b d_therm0 d_therm1 d_therm2 d_therm3 d_therm4
 + therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51
 + therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
 + therm61 therm62 therm63] logic_out
-.model logic_out dac_bridge (out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
+.model logic_out dac_bridge (out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
 
 * code readout, for measurement only
 abridge_code_out [d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_locked] [code0 code1 code2 code3 code4 code5 code6 code7 locked] readout
-.model readout dac_bridge (out_low=0 out_high=1 t_rise=10p t_fall=10p)
+.model readout dac_bridge (out_low=0 out_high=1 t_rise=100p t_fall=100p)
 Bcode      code     0  v=v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)
 +                      +32*v(code5)+64*v(code6)+128*v(code7)
 

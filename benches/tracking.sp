@@ -5,15 +5,20 @@ KITAP tracking bench: locked phase at four applied delays
 * ------------------------------------------------------------------------------
 
 .param pss=1
-.param start_code=0 delay=0 amplitude=0.2 release=100n
+.param start_code=0 delay=0 amplitude=0.2 release=50n
 .param ic_tri0=0 ic_tri1=0 ic_tri2=0 ic_tri3=0
 .param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0
 
-* zero-delay run starts 5 codes above the typical lock code
-.param lock_typical=0
+* The zero-delay run starts at the typical lock code, and each delayed run
+* 5 codes above the lock expected from the zero-delay run.
+.param lock_typical=49
 .param preset_offset=5
 
 .include $ROOT/benches/kitap_loop.inc
+
+* The whole loop runs a quarter faster with trapezoidal integration than
+* with gear, and it converged at all three corners.
+.option method=trap
 
 .csparam vhalf={vdd/2}
 .csparam release_time={release}
@@ -24,7 +29,13 @@ KITAP tracking bench: locked phase at four applied delays
 set noaskquit
 shell rm -f tracking.txt
 let lsb = 39.0625e-12
-let zero_lock = lock_default
+let zero_lock = lock_default - offset
+
+* vectors carried across reset must exist before the first analysis
+let preset = 0
+let delay_ps = 0
+let average_from = 0
+let idd_ma = 0
 
 * pre-run to periodic steady state
 save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3
@@ -56,9 +67,9 @@ foreach applied 0 1.3e-9 4.6e-9 8.1e-9
   alterparam delay=$applied
   reset
 
-  * whole loop, 0.1 us of settling then 64 cycles
+  * whole loop, 50 ns of settling then 64 cycles
   save pi_clk code vdd#branch
-  tran 0.1n 0.75u
+  tran 0.1n 0.7u
 
   let delay_ps = $applied * 1e12
   let from = release_time

@@ -82,3 +82,67 @@ drives ``therm``, ``neg_a`` and ``neg_b`` from flip-flops loaded with the
 decoded next code, so no decoding glitch reaches the array. A decision taken
 at edge ``n`` is retimed by the falling edge, taken by the integrator at edge
 ``n+1``, and reaches the array 2 ns later, well before edge ``n+2``.
+
+2. Blocks at 1.2 V
+================================================================================
+
+The published loop ran from 1.8 V. At 1.08 V, the low end of the supply, the
+stacks of the 0.18 um blocks do not fit, and every block changed as the
+following sections state. Long channels help, because the sg13_lv NMOS
+threshold falls from about 0.50 V at L = 0.13 um to about 0.20 V at
+L = 10 um (SG13G2 process specification, section 2.1).
+
+2.1 Bias
+------------------------------------------------------------------------------
+
+A beta multiplier with an rsil source resistor sets a 5 uA reference. Its
+core stacks one PMOS and one NMOS gate-source drop at W/L = 4, in moderate
+inversion, so it needs about 0.8 V and works at 1.08 V and 0 C. Deep weak
+inversion was tried and spread the current by +34 and -25 % over the
+corners, against -18 and +22 % now. A start-up device lifts the NMOS gate
+while a copy of the core current is absent. The outputs ``vbn`` and ``vbp``
+come from branches of four unit diodes at 20 uA, so the large mirror load of
+the other blocks does not slow the start-up. ``vcm`` is half of ``vdd`` and
+``vgate`` is 5/7 of ``vdd``, both from rppd dividers decoupled by cap_cmim.
+Every mirror in the design copies the 2 um unit at the same length, because a
+single wide device carried 28 % more current than unit-width fingers of the
+same total width.
+
+2.2 Divider and charge pumps
+------------------------------------------------------------------------------
+
+The divider is a static master-slave toggle of differential
+transmission-gate latches with clocked keepers, driven by a phase splitter
+and reset asynchronously with both latches low. The four outputs are buffered
+by equal inverters, so the rising-edge skew is 7 ps or less at every corner.
+Each pump switches a 40 uA PMOS source and NMOS sink into 0.84 pF of
+cap_cmim. The triangles are centred on ``vcm`` by an rppd leak with a time
+constant of about 130 ns, because at 1.08 V the source and switch need about
+0.35 V at each rail. The sink is trimmed against the charge that the source
+stores while it is off, which would otherwise lift the triangle's mean.
+
+2.3 Interpolator
+------------------------------------------------------------------------------
+
+Each gate line is fed through its own cap_cmim and biased at ``vgate``
+through rppd, because no single common mode keeps both the pumps and the
+array stack saturated at 1.08 V. The channel signs are swapped ahead of the
+coupling capacitors, so a swap leaves the coupled charge in place. A unit is
+one NMOS source, a two-way switch and two unit pairs with no cascode, because
+source, switch, pair and load fit 1.08 V only without a cascode or a second
+switch in series.
+
+2.4 Slicer and retiming
+------------------------------------------------------------------------------
+
+The tone is AC-coupled by 0.5 pF of cap_cmim into a preamp whose input is
+biased at 0.675 of ``vdd`` by its own divider, so the tone's common mode no
+longer has to suit the input pair. The preamp is a resistively loaded NMOS
+pair with a gain of 4.7 and a 100 uA tail. It divides the StrongARM's offset
+and keeps the latch's kickback out of the 1 kOhm source. The coupling corner
+sits at about 8 MHz, where its phase lead cancels the lag of the source
+resistance and of the preamp's output pole, so the decision flips within
+0.5 LSB of the tone's crossing at every corner. Each StrongARM output drives
+an inverter ahead of the NAND SR latch, because the latch's own input load
+depends on its state and gave 1.9 LSB of hysteresis. Two static latches
+retime the decision on the falling edge of ``pi_clk``.

@@ -1,0 +1,87 @@
+================================================================================
+KITAP design notes
+================================================================================
+
+Each note records a failure met while the first cuts were designed, its cause
+and its fix. Figures are from schematic runs at typical unless a corner is
+named.
+
+1. Bias
+================================================================================
+
+1.1 Core current ten times too high
+    With rsil at l = 100 um the beta multiplier ran at 45 uA, because rsil has
+    only 7 Ohm/sq. The resistor was lengthened to l = 1520 um (about 14 kOhm)
+    for 5 uA.
+
+1.2 Wide spread in deep weak inversion
+    A core pair at W/L = 20 spread by +34 and -25 % over the corners. At
+    W/L = 4, in moderate inversion, the spread is -18 and +22 %.
+
+1.3 Slow start-up under the mirror load
+    With the core driving every block's mirror gates, vbp slewed about 3 pF
+    with 5 uA and settled in 410 ns. The core was made small, and the outputs
+    are driven by 20 uA branches of four unit diodes each. The core now
+    settles in 47 ns.
+
+1.4 Wide mirror copies ran high
+    A single w = 8 um copy of the 2 um unit diode carried 28 % more current
+    than four 2 um fingers (narrow-width effect), and a copy at L = 1 um ran
+    50 % high (DIBL). Every mirror is therefore built from unit-width fingers
+    at the reference's length, in every block.
+
+1.5 Planted start-up fault escaped at fast_hot
+    A start-up device with its gate on the wrong node self-started from
+    leakage in 197 ns at fast_hot and passed the 200 ns limit. The planted
+    fault is a one-node-off slip instead, which clamps ncore to ground and
+    never starts at any corner.
+
+2. Charge pumps
+================================================================================
+
+2.1 Triangle mean 168 mV above vcm
+    While its switch is off, the L = 2 um source drifts into triode, stores
+    charge on its drain and dumps it into the triangle at the next turn-on.
+    A balancing capacitor helped only 1.5 mV/fF. The sink fingers were
+    trimmed to 2.3 um instead, which leaves 19 mV or less at every corner.
+
+3. Slicer
+================================================================================
+
+3.1 Hysteresis from the SR latch
+    With the NAND latch straight on the StrongARM outputs, its state-dependent
+    load favoured the previous decision, and the flip point moved by 1.9 LSB
+    between runs of ones and of zeros. Each StrongARM output now drives an
+    equal inverter, and only the inverters drive the latch.
+
+3.2 Tail mirror at twice its current
+    One 40 um finger mirrored from the 2 um reference carried 188 uA instead
+    of 100 uA. Twenty 2 um fingers carry 100 uA (note 1.4).
+
+3.3 Input path lagged by 5 LSB
+    The 1 kOhm source into the preamp gates and the preamp's output pole put
+    the flip 5 to 6 LSB late. The coupling corner was raised to about 8 MHz
+    (31 kOhm, 0.5 pF), so its lead cancels the lag, and the flip now lies
+    within 0.5 LSB of the crossing at every corner.
+
+4. Benches
+================================================================================
+
+4.1 Reset release disturbed the triangles
+    With clk200 low at the reset release, the master latch opened at once and
+    ``ph3`` rose up to 2.5 ns early, which left a charge error on ``tri3``
+    decaying with the 100 ns leak. The benches now start with clk200 high and
+    release reset before its falling edge, the state that the running divider
+    passes through at every multiple of 10 ns, so the pre-run's values are a
+    true periodic steady state for the main run.
+
+4.2 Pre-run started from the rails
+    In the reset state the pumps drive the triangles to the rails, so the
+    pre-run's operating point put 0.6 V across the coupling capacitors. The
+    pre-run now starts the triangles at vdd/2 and the gate lines near vgate.
+
+4.3 ngspice control vectors lost at reset
+    A vector first made after an analysis belongs to that analysis's plot and
+    is gone after ``reset``. Vectors that a bench carries from run to run are
+    made before the first analysis. In the control language ``>`` redirects
+    output, so comparisons use ``gt`` and ``lt``.

@@ -1,0 +1,139 @@
+================================================================================
+KITAP design review
+================================================================================
+
+1. Findings on the plan
+================================================================================
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. Each finding below is a failing case that they
+worked through, with its severity, the fix taken into the plan, and the test
+or run that covers it now. Figures are from schematic runs and name the run
+that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - Pairs sharing a steered tail weight each phase by its transconductance,
+       about 3 LSB of INL at k = 16 and 48
+     - Blocks rows 2 and 3
+     - Every unit owns two pairs and steers one unit current into one of them
+     - ``interp_quadrant`` (codes 0 to 64 in steps of 4, crossing error
+       against k, aim 0.9 LSB): R1_RESULT
+   * - R2
+     - Without a stated phase order, ph1 could lead ph0 and the loop locks on
+       the falling crossing
+     - Blocks row 3
+     - ph0 slave, ph1 master complement, ph2 slave complement, ph3 master;
+       the sign chain is written once (design, section 1.2)
+     - ``interpolator`` prints ``step8_ps`` (aim 312 +- 40 ps): R2A_RESULT.
+       ``slicer_offset`` prints ``dec_late_100ps``: R2B_RESULT
+   * - R3
+     - Divider latches start in any state, so lock is at c0 or c0 + 128
+     - Rows 1 and 3 cannot be judged
+     - Reset holds both latches low, and every whole-loop deck starts from it
+     - ``acquire`` prints ``first_ph0_edge_ns`` and ``final_code`` at each
+       corner: R3_RESULT
+   * - R4
+     - 48-cycle tracking runs averaged while the 2 LSB gear still settled
+     - Degrades row 3
+     - 64-cycle runs averaging cycles 32 to 63
+     - ``tracking`` at typical: R4_RESULT. The model runs with presets of -8
+       to +8 wait for the model
+   * - R5
+     - The cosim wrapper had no clock input, so the integrator never stepped
+     - Blocks rows 1, 3 and 7
+     - pi_clk enters the input vector through its own adc_bridge with
+       explicit delays
+     - ``acquire`` prints ``coarse_steps_per_edge`` (2 LSB on every pi_clk
+       edge reads 1) and its record moves in the first cycle after release:
+       R5_RESULT
+   * - R6
+     - Code arithmetic was not circular (255/0 dither, 8.1 ns run, starts
+       across the wrap, a frozen loop read as locked)
+     - Rows 1 and 3 misjudged
+     - Unwrap before averaging, wrap differences into -128 to +127, start
+       distance from the code after release, locked only after 90 % of the
+       start distance was travelled
+     - tcltest cases mean-1, acquire-3, tracking-1, acquire-4 and acquire-5
+       in ``tests/measure.test``: all pass
+   * - R7
+     - Triangles started at their mean left the coupled gates one amplitude
+       off, 2 to 5 LSB at 0.3 us
+     - Rows 2 and 3 cannot be judged
+     - Every whole-loop and interpolator bench first runs bias, quadgen and
+       pi_input into periodic steady state and starts from those values
+     - ``interp_settle`` (code 0 for 1.5 us, drift after 0.1 us, aim 0.1
+       LSB): R7_RESULT
+   * - R8
+     - Selectors behind the coupling capacitors shared gate charge between
+       phases, 0.9 to 1.6 LSB in a sweep
+     - Degrades rows 2 and 3
+     - Two polarity swaps ahead of the coupling capacitors
+     - ``interp_sweep`` (56 to 120 and back, aim 0.2 LSB): R8_RESULT
+   * - R9
+     - CI time underestimated at 1.5 to 7 CPU seconds a cycle
+     - CI time
+     - Steady-state start, 2 cycles a code, coarse then fine slicer slide;
+       the rate is measured
+     - Measured rate and CI times: R9_RESULT
+   * - R10
+     - The INL split added to 1.8 LSB, and duty error moves ph1 and ph3 by
+       its whole size
+     - Degrades row 3
+     - Shares restated at fast_hot, divider skew within 20 ps, clk200 duty
+       within 0.4 %
+     - ``quadgen`` and ``interpolator`` print ``divider_skew_ps``:
+       R10_RESULT. The run at 49 % and 51 % clk200 duty has not been made
+
+2. Second review of the plan
+================================================================================
+
+A second reading of the plan and the specification gave four more cases. The
+following table gives each, with its state in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - State
+   * - S1
+     - Reset released one clk200 cycle later starts ph0 5 ns later, so the
+       same tone locks 128 codes away
+     - ``ph0`` leaves ``kitap_core`` as a port, to be the light source's
+       modulation clock, so the tone moves with the divider's phase
+     - Port in place; the whole-loop run with a later reset release is not
+       made yet and stands in the pending list (``reset_phase_repeat``)
+   * - S2
+     - Fine steps were never left, so a tone arriving after the third reversal
+       took 384 cycles with the lock flag high
+     - In fine steps, 32 equal decisions in a row clear ``locked`` and restore
+       2 LSB steps; ``locked`` rises after 64 fine cycles
+     - Fixed in ``kitap_ctrl``; ``tests/kitap_ctrl_tb.sv`` (run by
+       ``tests/ctrl.test``) checks the flag, the 32-decision run and the
+       return to coarse steps: passes
+   * - S3
+     - Unregistered decoder outputs could pass through code 0 on a 31 to 32
+       change and give pi_clk an extra edge
+     - ``therm``, ``neg_a`` and ``neg_b`` come from flip-flops loaded with the
+       decoded next code; the co-simulation gives them 2 ns after pi_clk
+     - Fixed in ``kitap_ctrl`` and ``benches/kitap_loop.inc``; the 2 ns
+       constraint in the logic's flow waits for the flow
+   * - S4
+     - Row 2 was never measured with the extracted array among the real
+       triangle path, so layout coupling could hide
+     - The interpolator bench will run with the extracted pi_array among the
+       schematic bias, quadgen, pi_input and squarer, at every corner and
+       with mismatch
+     - Not built yet: pi_array is not drawn, so rows 2 stand in the pending
+       list

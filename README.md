@@ -1,0 +1,47 @@
+# KITAP
+
+KITAP is the phase-measuring delay-locked loop of a frequency-domain near-infrared spectroscopy receiver, as hard IP on IHP SG13G2 at 1.2 V. It locks a recovered clock to the rising zero crossing of a 100 MHz photon-density tone and reports the tone's phase as an 8-bit code of 1.40625 degrees (39.0625 ps) an LSB.
+
+```
+ clk200 --> divider --> 4 charge pumps --> tri0..tri3 --> pi_input --> pi_array --> squarer --> pi_clk
+   rst_n -->  (ph0..ph3)                             (signs,       (64 units,                  |
+                                                      coupling)     own pairs)                 |
+ sig_p/sig_n --> slicer (coupling, preamp, StrongARM, SR latch) <------------------------------+
+                   | dec
+                 retime (falling edge) --> late --> kitap_ctrl (integrator, decoder)
+                                                      | therm[63:0], neg_a, neg_b
+                                                      +--> pi_array, pi_input
+ kitap_bias --> vbn, vbp, vcm, vgate to every block
+```
+
+The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a file. The integrator `rtl/kitap_ctrl.sv` is SystemVerilog, run inside ngspice through d_cosim with Verilator. The design is described in `doc/design.rst`, the review findings and their checks in `doc/design_review.rst`, and the failures met on the way in `doc/design_notes.rst`.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up and checking.
+
+| Command | What it does |
+|---|---|
+| `make demo` | Runs the whole loop at typical (acquire bench), prints the code in every cycle and writes `doc/acquire_typical.png` |
+| `make test` | Builds the integrator for d_cosim from source, runs the Tcl tests (`tests/all.tcl`) and then `signoff run signoff/kitap.toml` whole. This is what CI runs (`.ci/run`) |
+
+`make demo CORNER=slow_cold` runs another corner. One bench at one corner runs with `signoff sim signoff/kitap.toml BENCH --corner typical`.
+
+## Tools
+
+The project needs these tools on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, tclsh with tcltest, gnuplot, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits. `signoff run` prints one verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, with its reason.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | Leaf cells (kitap_bias, kitap_divider, kitap_chargepump, kitap_pi_input, kitap_pi_array, kitap_squarer, kitap_slicer, kitap_retime) and the parents kitap_quadgen, kitap_interp and kitap_core |
+| `rtl/` | kitap_ctrl and its d_cosim wrapper |
+| `benches/` | ngspice decks, one a bench, and the whole-loop fixture `kitap_loop.inc` |
+| `scripts/` | Tcl measurements (circular code arithmetic, lock, tracking error, INL, flip point) and the demo plot |
+| `tests/` | tcltest cases, the integrator's Icarus bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
