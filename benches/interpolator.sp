@@ -46,14 +46,15 @@ Vneg_b   neg_b    0        0
 Xinterp  vdd 0 tri0 tri1 tri2 tri3 neg_a neg_b vgate kitap_pss_input
 
 * Same instance and net names as kitap_interp, so the main run's .ic finds
-* the gate lines. The array's gate load is 64 unit gates and the wire.
+* the gate lines. The array loads each gate line with 0.18 pF at 100 MHz
+* (0.177 to 0.187 pF over the corners and codes).
 .subckt kitap_pss_input vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate
 Xinput   vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate ga_p ga_n gb_p gb_n
 +        kitap_pi_input
-Cga_p    ga_p     vss      0.14p
-Cga_n    ga_n     vss      0.14p
-Cgb_p    gb_p     vss      0.14p
-Cgb_n    gb_n     vss      0.14p
+Cga_p    ga_p     vss      0.18p
+Cga_n    ga_n     vss      0.18p
+Cgb_p    gb_p     vss      0.18p
+Cgb_n    gb_n     vss      0.18p
 .ends kitap_pss_input
 
 * start near the mean levels, so the leak has little to undo
@@ -282,10 +283,6 @@ Cpi_clk  pi_clk   0        30f
 
 .endif
 
-* Trapezoidal integration runs a quarter faster than gear here, and it
-* converged in the whole loop at all three corners.
-.option method=trap
-
 .csparam vhalf={vdd/2}
 .csparam first=1e-07 slot=2e-08
 
@@ -378,6 +375,10 @@ echo "divider_skew_ps = $&divider_skew_ps"
 * interpolator supply over the code steps
 let idd = -1
 meas tran idd avg i(vinterp) from=$&first to=740n
+if idd < 0
+  echo "Error: no supply current"
+  quit 1
+end
 let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
 

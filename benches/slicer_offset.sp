@@ -122,7 +122,7 @@ while stage lt 2
     let sample = edge + 6e-9
     let level  = -1
     meas tran level find v(late) at=$&sample
-    if level lt 0
+    if level lt -0.5
       echo "Error: late not found at $&sample s"
       quit 1
     end

@@ -146,3 +146,44 @@ resistance and of the preamp's output pole, so the decision flips within
 an inverter ahead of the NAND SR latch, because the latch's own input load
 depends on its state and gave 1.9 LSB of hysteresis. Two static latches
 retime the decision on the falling edge of ``pi_clk``.
+
+3. Verification
+================================================================================
+
+Every bench is a plain ngspice deck in ``benches/`` that ``signoff`` runs at
+the three corners of the following table, with the kit's corner models and
+the supply as ``{vdd}``. The integrator runs inside the deck through d_cosim.
+
+==========  =======  ======  =====  ==============
+Corner      Process  Supply  Temp   Passives
+==========  =======  ======  =====  ==============
+typical     tt       1.20 V  27 C   typical
+slow_cold   ss       1.08 V  0 C    wcs
+fast_hot    ff       1.32 V  85 C   bcs
+==========  =======  ======  =====  ==============
+
+The benches and their figures are listed in the next table. Figures from the
+records (lock, tracking error, INL, flip point) are computed by
+``scripts/figures.tcl`` after each run, with the circular arithmetic of
+``scripts/measure.tcl``.
+
+=============  ============================  ==================================
+Bench          Circuit                       Figures
+=============  ============================  ==================================
+acquire        whole loop                    lock_cycles, start_distance_lsb,
+                                             locked, first_ph0_edge_ns
+tracking       whole loop, four runs         phase_error_lsb,
+                                             start_distance_lsb, idd_ma
+interpolator   bias, quadgen, kitap_interp   inl_lsb, step8_ps,
+                                             divider_skew_ps
+slicer_offset  bias, slicer, retime          phase_offset_lsb, dec_late_100ps
+startup        bias with its mirror loads    settle_ns
+quadgen        bias and quadgen              triangle levels, divider_skew_ps
+=============  ============================  ==================================
+
+The whole-loop and interpolator benches first run bias, quadgen and pi_input
+alone for 1.5 us into periodic steady state, then start the main run from
+those node values with the divider in reset. The tone enters through 1 kOhm a
+side and starts at a rising zero crossing, clk200 enters through 50 Ohm with
+50 ps edges, and the logic's line drivers are d_cosim bridges on ``vddd`` with
+100 ps edges, 2 ns after ``pi_clk``.

@@ -85,3 +85,25 @@ named.
     is gone after ``reset``. Vectors that a bench carries from run to run are
     made before the first analysis. In the control language ``>`` redirects
     output, so comparisons use ``gt`` and ``lt``.
+
+4.4 Interpolator bench missed an edge on the clk200 grid
+    At typical the rising edge of code 40 lies within a few ps of the 10 ns
+    grid. While the phase was still settling after the code change, the edge
+    fell just outside the second cycle's 10 ns window, and the run stopped
+    with no edge for that code. The bench now takes the first edge in an
+    11 ns window that opens 9.5 ns after the code change.
+
+4.5 Slicer bench took a low decision for a missing one
+    The bench marks a decision it cannot read with -1 V and stopped on any
+    level below 0 V. With a relative tolerance of 1e-3 a low ``late`` settles
+    at a few microvolts below ground, so half of the 30 mismatch samples
+    stopped. The bench now stops only on levels below -0.5 V.
+
+4.6 Whole-loop rate
+    The whole loop holds about 900 PSP transistors and 300 r3_cmc resistors,
+    and ngspice spends nearly all its time loading device equations, about
+    300 time points a 10 ns cycle. With gear integration and a relative
+    tolerance of 1e-4 a cycle cost about 20 CPU seconds. A tolerance of 1e-3
+    halved the cost on quadgen with edge times within 5 ps, and trapezoidal
+    integration took another quarter off the whole loop, which converged
+    with it at all three corners.

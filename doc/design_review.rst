@@ -26,21 +26,21 @@ that made them.
      - Blocks rows 2 and 3
      - Every unit owns two pairs and steers one unit current into one of them
      - ``interp_quadrant`` (codes 0 to 64 in steps of 4, crossing error
-       against k, aim 0.9 LSB): R1_RESULT
+       against k, aim 0.9 LSB): not run for this landing, so the finding is covered only by the structure of the array
    * - R2
      - Without a stated phase order, ph1 could lead ph0 and the loop locks on
        the falling crossing
      - Blocks row 3
      - ph0 slave, ph1 master complement, ph2 slave complement, ph3 master;
        the sign chain is written once (design, section 1.2)
-     - ``interpolator`` prints ``step8_ps`` (aim 312 +- 40 ps): R2A_RESULT.
-       ``slicer_offset`` prints ``dec_late_100ps``: R2B_RESULT
+     - ``interpolator`` prints ``step8_ps`` (aim 312 +- 40 ps): 292.8 ps at slow_cold and 336.8 ps at fast_hot (CI run), but 364.3 ps at typical (bench run), a listed miss of 12 ps.
+       ``slicer_offset`` prints ``dec_late_100ps``: 1 at the three corners without mismatch, and 0 in 1 of the 30 mismatch samples at typical (bench run)
    * - R3
      - Divider latches start in any state, so lock is at c0 or c0 + 128
      - Rows 1 and 3 cannot be judged
      - Reset holds both latches low, and every whole-loop deck starts from it
      - ``acquire`` prints ``first_ph0_edge_ns`` and ``final_code`` at each
-       corner: R3_RESULT
+       corner: first ph0 edge at 5.18, 5.27 and 5.13 ns and lock at codes 40.5, 26.5 and 46.5 at typical, slow_cold and fast_hot (CI run). slow_cold lies 14 codes from typical, a listed miss of the 8-code aim
    * - R4
      - 48-cycle tracking runs averaged while the 2 LSB gear still settled
      - Degrades row 3
@@ -54,7 +54,7 @@ that made them.
        explicit delays
      - ``acquire`` prints ``coarse_steps_per_edge`` (2 LSB on every pi_clk
        edge reads 1) and its record moves in the first cycle after release:
-       R5_RESULT
+       one 2 LSB step on every edge at each corner, moving down at typical and fast_hot and up, the shorter way round, at slow_cold, where the figure reads -1 (CI run)
    * - R6
      - Code arithmetic was not circular (255/0 dither, 8.1 ns run, starts
        across the wrap, a frozen loop read as locked)
@@ -71,13 +71,13 @@ that made them.
      - Every whole-loop and interpolator bench first runs bias, quadgen and
        pi_input into periodic steady state and starts from those values
      - ``interp_settle`` (code 0 for 1.5 us, drift after 0.1 us, aim 0.1
-       LSB): R7_RESULT
+       LSB): not run for this landing
    * - R8
      - Selectors behind the coupling capacitors shared gate charge between
        phases, 0.9 to 1.6 LSB in a sweep
      - Degrades rows 2 and 3
      - Two polarity swaps ahead of the coupling capacitors
-     - ``interp_sweep`` (56 to 120 and back, aim 0.2 LSB): R8_RESULT
+     - ``interp_sweep`` (56 to 120 and back, aim 0.2 LSB): not run for this landing
    * - R9
      - CI time underestimated at 1.5 to 7 CPU seconds a cycle
      - CI time
@@ -91,7 +91,7 @@ that made them.
      - Shares restated at fast_hot, divider skew within 20 ps, clk200 duty
        within 0.4 %
      - ``quadgen`` and ``interpolator`` print ``divider_skew_ps``:
-       R10_RESULT. The run at 49 % and 51 % clk200 duty has not been made
+       6.1 ps at typical (bench run), 7.8 ps at slow_cold and 3.9 ps at fast_hot (CI run). The run at 49 % and 51 % clk200 duty has not been made
 
 2. Second review of the plan
 ================================================================================

@@ -18,7 +18,27 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-RESULTS_TABLE
+All figures are from schematic simulations (no block is drawn yet) and come from two kinds of run. The CI run is `.ci/run` on a clean clone of the first complete landing, which runs `signoff run signoff/kitap.toml`. A bench run is `signoff sim signoff/kitap.toml BENCH` on the landed benches, and was made after the CI run where a bench was mended (the interpolator's edge window and the slicer's level check, `doc/design_notes.rst` 4.4 and 4.5).
+
+| Row | Limit | typical | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| 1. Lock from 96 or more codes away | 120 cycles | 68 (from 118.5) | 70 (from 123.5) | 65 (from 112.5) | CI run, acquire |
+| Whole loop locks (function rows) | 1 | 1 | 1 | 1 | CI run, acquire |
+| 2. Interpolator INL, 32 codes | 3 LSB | 1.83 | 2.47 | 1.71 | typical: bench run; corners: CI run |
+| 2. INL with mismatch, 5 samples | 3 LSB | 11.4 worst (3.0 to 11.4) | | | CI run |
+| 3. Locked-phase error | 4 LSB | PHASE_TYP | PHASE_SLOW | PHASE_FAST | CI run, tracking |
+| 3. Start of a tracking run from its lock | 8 LSB | START_TYP | START_SLOW | START_FAST | CI run, tracking |
+| 4. Phase-offset sigma, 30 samples | 2 LSB | 1.52 | | | bench run, slicer_offset |
+| 5. Code wander at 20 dB SNR | 2 LSB | not built (model) | | | |
+| 6. Analog supply current in lock | 1.2 mA | 0.651 | 0.504 | 0.832 | CI run, tracking |
+| 7. Model against transistors | 2 LSB | not built (model) | | | |
+| Bias start-up | 200 ns | 47.3 | 63.2 | 37.5 | CI run, startup |
+
+Row 2 is held to the schematic array until pi_array is drawn and extracted. The rows that are not met, and every part not built yet, are listed in `signoff/pending` with their reasons. The acquisition at typical from the CI run is plotted below (`doc/acquire_typical.png`, made by `scripts/demo.tcl` from that run's record).
+
+![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
+
+The whole loop costes about 14 CPU seconds a 10 ns cycle with trapezoidal integration (CI_RATE). The CI run took CI_WALL on 8 cores.
 
 ## Use
 
