@@ -46,14 +46,15 @@ Vneg_b   neg_b    0        0
 Xinterp  vdd 0 tri0 tri1 tri2 tri3 neg_a neg_b vgate kitap_pss_input
 
 * Same instance and net names as kitap_interp, so the main run's .ic finds
-* the gate lines. The array's gate load is 64 unit gates and the wire.
+* the gate lines. The array loads each gate line with 0.18 pF at 100 MHz
+* (0.177 to 0.187 pF over the corners and codes).
 .subckt kitap_pss_input vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate
 Xinput   vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate ga_p ga_n gb_p gb_n
 +        kitap_pi_input
-Cga_p    ga_p     vss      0.14p
-Cga_n    ga_n     vss      0.14p
-Cgb_p    gb_p     vss      0.14p
-Cgb_n    gb_n     vss      0.14p
+Cga_p    ga_p     vss      0.18p
+Cga_n    ga_n     vss      0.18p
+Cgb_p    gb_p     vss      0.18p
+Cgb_n    gb_n     vss      0.18p
 .ends kitap_pss_input
 
 * start near the mean levels, so the leak has little to undo

@@ -2,7 +2,6 @@
 * kitap_interp.spice : phase interpolator, pi_input to squarer
 * ------------------------------------------------------------------------------
 
-
 .subckt kitap_interp vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate vbn therm0
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11
 + therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20

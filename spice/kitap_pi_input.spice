@@ -2,7 +2,6 @@
 * kitap_pi_input.spice : channel sign swaps, coupling and gate bias
 * ------------------------------------------------------------------------------
 
-
 .subckt kitap_pi_input vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate ga_p ga_n gb_p gb_n
 
 * ==============================================================================

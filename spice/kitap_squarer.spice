@@ -2,12 +2,11 @@
 * kitap_squarer.spice : zero-crossing squarer for the interpolator
 * ------------------------------------------------------------------------------
 
-
 .subckt kitap_squarer vdd vss out_p out_n vbn pi_clk
 
 * The input slope is only about 60 mV/ns, and a slow stage would let the
 * triangle corners before each crossing move its delay. A resistively
-* loaded gain stage of about 4 and 60 ps therefore leads the mirror stage.
+* loaded gain stage of about 4 and 0.1 ns therefore leads the mirror stage.
 
 * preamp tail, 2u fingers as the vbn reference, 40 uA
 XM1   taila  vbn    vss    vss   sg13_lv_nmos w=16u   l=2u    ng=8 as=4.64p   ad=4.64p   ps=32.58u  pd=32.58u
