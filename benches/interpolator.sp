@@ -328,10 +328,8 @@ compose codes values 0 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 128 136
 let phase = vector(32)
 let k = 0
 while k < 32
-  * An edge near the clk200 grid can sit on either side of a 10 ns window
-  * while the phase still settles, so the first edge after 9.5 ns is taken.
-  let from = first + k*slot + slot - 10.5n
-  let to = from + 11n
+  let from = first + k*slot + slot - 10n
+  let to = from + 10n
   let edge = -1
   meas tran edge when v(pi_clk)=$&vhalf rise=1 from=$&from to=$&to
   if edge < 0

@@ -86,12 +86,16 @@ named.
     made before the first analysis. In the control language ``>`` redirects
     output, so comparisons use ``gt`` and ``lt``.
 
-4.4 Interpolator bench missed an edge on the clk200 grid
-    At typical the rising edge of code 40 lies within a few ps of the 10 ns
-    grid. While the phase was still settling after the code change, the edge
-    fell just outside the second cycle's 10 ns window, and the run stopped
-    with no edge for that code. The bench now takes the first edge in an
-    11 ns window that opens 9.5 ns after the code change.
+4.4 Interpolator bench misses an edge on the clk200 grid (open)
+    The bench times each code's rising edge in the 10 ns window of its second
+    cycle. At typical the edge of code 40 lies within a few ps of the grid,
+    and while the phase still settled after the code change it fell just
+    outside the window, so the run stopped with no edge for that code. A
+    window opening 9.5 ns after the change was tried and withdrawn, because
+    it took the first cycle's edge for codes near the grid, which had not
+    settled (178 ps early for code 40 at fast_hot, 5.1 LSB of INL). The fix
+    still to be made is to change each code half a period away from its
+    expected edge.
 
 4.5 Slicer bench took a low decision for a missing one
     The bench marks a decision it cannot read with -1 V and stopped on any
