@@ -45,7 +45,7 @@ that made them.
      - 48-cycle tracking runs averaged while the 2 LSB gear still settled
      - Degrades row 3
      - 64-cycle runs averaging cycles 32 to 63
-     - ``tracking`` at typical: R4_RESULT. The model runs with presets of -8
+     - ``tracking`` at typical: the four 64-cycle runs lock within 0.53 LSB of the applied delays (CI run). The model runs with presets of -8
        to +8 wait for the model
    * - R5
      - The cosim wrapper had no clock input, so the integrator never stepped
@@ -83,7 +83,7 @@ that made them.
      - CI time
      - Steady-state start, 2 cycles a code, coarse then fine slicer slide;
        the rate is measured
-     - Measured rate and CI times: R9_RESULT
+     - Measured rate and CI times: about 15 CPU seconds a cycle of the whole loop, and about 100 minutes of wall time and 480 CPU minutes for the CI run on 8 cores, with the tracking bench's four runs as the longest path (CI run). This misses the 30-minute aim and would miss the 120-minute limit on 2 cores
    * - R10
      - The INL split added to 1.8 LSB, and duty error moves ph1 and ph3 by
        its whole size

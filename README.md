@@ -18,16 +18,16 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures are from schematic simulations (no block is drawn yet) and come from two kinds of run. The CI run is `.ci/run` on a clean clone of the first complete landing, which runs `signoff run signoff/kitap.toml`. A bench run is `signoff sim signoff/kitap.toml BENCH` on the landed benches, and was made after the CI run where a bench was mended (the interpolator's edge window and the slicer's level check, `doc/design_notes.rst` 4.4 and 4.5).
+All figures are from schematic simulations (no block is drawn yet) and come from two kinds of run. The CI run is `.ci/run` on a clean clone of the first complete landing, which runs `signoff run signoff/kitap.toml`. A bench run is `signoff sim signoff/kitap.toml BENCH` on the landed benches, made after the CI run where a bench was mended (the slicer's level check, `doc/design_notes.rst` 4.5).
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | 1. Lock from 96 or more codes away | 120 cycles | 68 (from 118.5) | 70 (from 123.5) | 65 (from 112.5) | CI run, acquire |
 | Whole loop locks (function rows) | 1 | 1 | 1 | 1 | CI run, acquire |
-| 2. Interpolator INL, 32 codes | 3 LSB | 1.83 | 2.47 | 1.71 | typical: bench run; corners: CI run |
+| 2. Interpolator INL, 32 codes | 3 LSB | no value (an edge on the clock grid left the window, note 4.4) | 2.47 | 1.71 | CI run |
 | 2. INL with mismatch, 5 samples | 3 LSB | 11.4 worst (3.0 to 11.4) | | | CI run |
-| 3. Locked-phase error | 4 LSB | PHASE_TYP | PHASE_SLOW | PHASE_FAST | CI run, tracking |
-| 3. Start of a tracking run from its lock | 8 LSB | START_TYP | START_SLOW | START_FAST | CI run, tracking |
+| 3. Locked-phase error | 4 LSB | 0.53 | 2.48 | 1.28 (three of four runs) | CI run, tracking |
+| 3. Start of a tracking run from its lock | 8 LSB | 9.3 (unmet) | 23.2 (unmet) | 5.5 (three of four runs) | CI run, tracking |
 | 4. Phase-offset sigma, 30 samples | 2 LSB | 1.52 | | | bench run, slicer_offset |
 | 5. Code wander at 20 dB SNR | 2 LSB | not built (model) | | | |
 | 6. Analog supply current in lock | 1.2 mA | 0.651 | 0.504 | 0.832 | CI run, tracking |
@@ -38,7 +38,7 @@ Row 2 is held to the schematic array until pi_array is drawn and extracted. The 
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-The whole loop costes about 14 CPU seconds a 10 ns cycle with trapezoidal integration (CI_RATE). The CI run took CI_WALL on 8 cores.
+The whole loop costs about 15 CPU seconds a 10 ns cycle with trapezoidal integration (CI run, acquire at typical: 43 CPU minutes for the pre-run and 157 cycles). The CI run took about 100 minutes of wall time on 8 cores and about 480 CPU minutes, most of it in the tracking bench.
 
 ## Use
 
