@@ -83,7 +83,7 @@ that made them.
      - CI time
      - Steady-state start, 2 cycles a code, coarse then fine slicer slide;
        the rate is measured
-     - Measured rate and CI times: about 15 CPU seconds a cycle of the whole loop, and about 100 minutes of wall time and 480 CPU minutes for the CI run on 8 cores, with the tracking bench's four runs as the longest path (CI run). This misses the 30-minute aim and would miss the 120-minute limit on 2 cores
+     - Measured rate and CI times: about 15 CPU seconds a cycle of the whole loop, and 105 minutes of wall time and 446 CPU minutes for the CI run on 8 cores shared with other simulations, with the tracking bench's four runs as the longest path (CI run). This misses the 30-minute aim and would miss the 120-minute limit on 2 cores
    * - R10
      - The INL split added to 1.8 LSB, and duty error moves ph1 and ph3 by
        its whole size
