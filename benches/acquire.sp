@@ -10,14 +10,11 @@ KITAP acquire bench: whole loop locking from 96 codes or more away
 .param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0
 
 * Start 110 codes above the typical lock code (codes are circular)
-.param lock_typical=49
+.param lock_typical=40
 .param start_offset=110
 
 .include $ROOT/benches/kitap_loop.inc
 
-* The whole loop runs a quarter faster with trapezoidal integration than
-* with gear, and it converged at all three corners.
-.option method=trap
 
 .csparam vhalf={vdd/2}
 .csparam release_time={release}
@@ -51,16 +48,19 @@ alterparam ic_gb_n=$&ic_gb_n
 alterparam pss=0
 reset
 
-* whole loop, 50 ns of settling then 152 cycles, enough for a lock at
-* cycle 120 to be followed by the 32 cycles that define the final code
+* whole loop, 50 ns of settling then 112 cycles, enough for a lock at
+* cycle 80 to be followed by the 32 cycles that define the final code
 save pi_clk code ph0
-tran 0.1n 1.58u
+tran 0.1n 1.18u
+rusage all
 
 * code in force at each rising pi_clk edge after release
 shell rm -f codes.txt
-let from = release_time
+* An edge within 0.1 ns of the release can still load the preset, so the
+* record starts after it.
+let from = release_time + 0.1e-9
 let cycle = 0
-while cycle < 152
+while cycle < 112
   let edge = -1
   meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
   if edge < 0

@@ -76,14 +76,11 @@ Vsig_n     sig_src_n  0  sin({vdd/2} {-amplitude/2} 100meg {delay} 0 0)
 Rsig_p     sig_src_p  sig_p  1k
 Rsig_n     sig_src_n  sig_n  1k
 
-Xcore      vdd 0 clk200 rst_n sig_p sig_n neg_a neg_b therm0 therm1 therm2
-+ therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12
-+ therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21
-+ therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
-+ therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39
-+ therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48
-+ therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57
-+ therm58 therm59 therm60 therm61 therm62 therm63 pi_clk late ph0 kitap_core
+Xcore      vdd 0 clk200 rst_n sig_p sig_n neg_a neg_b coarse_select0
++ coarse_select1 coarse_select2 coarse_select3 coarse_select4 coarse_select5
++ coarse_select6 fine_select0 fine_select1 fine_select2 fine_select3
++ fine_select4 fine_select5 fine_select6 fine_select7 pi_clk late ph0
++ kitap_core
 
 * logic inputs
 Vlogic_rst logic_rst 0  pwl(0 0 1n 0 1.05n {vdd})
@@ -108,35 +105,19 @@ abridge_code [load_code7 load_code6 load_code5 load_code4 load_code3
 actrl [d_load_code7 d_load_code6 d_load_code5 d_load_code4 d_load_code3
 + d_load_code2 d_load_code1 d_load_code0 d_late d_load d_rst_n d_pi_clk]
 + [d_locked d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_neg_b d_neg_a d_therm63 d_therm62 d_therm61 d_therm60 d_therm59 d_therm58
-+ d_therm57 d_therm56 d_therm55 d_therm54 d_therm53 d_therm52 d_therm51
-+ d_therm50 d_therm49 d_therm48 d_therm47 d_therm46 d_therm45 d_therm44
-+ d_therm43 d_therm42 d_therm41 d_therm40 d_therm39 d_therm38 d_therm37
-+ d_therm36 d_therm35 d_therm34 d_therm33 d_therm32 d_therm31 d_therm30
-+ d_therm29 d_therm28 d_therm27 d_therm26 d_therm25 d_therm24 d_therm23
-+ d_therm22 d_therm21 d_therm20 d_therm19 d_therm18 d_therm17 d_therm16
-+ d_therm15 d_therm14 d_therm13 d_therm12 d_therm11 d_therm10 d_therm9
-+ d_therm8 d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1
-+ d_therm0] kitap_ctrl
++ d_neg_b d_neg_a d_fine_select7 d_fine_select6 d_fine_select5 d_fine_select4
++ d_fine_select3 d_fine_select2 d_fine_select1 d_fine_select0 d_coarse_select6
++ d_coarse_select5 d_coarse_select4 d_coarse_select3 d_coarse_select2
++ d_coarse_select1 d_coarse_select0] kitap_ctrl
 
 * line drivers on the logic rail
-abridge_out [d_neg_a d_neg_b d_therm0 d_therm1 d_therm2 d_therm3 d_therm4
-+ d_therm5 d_therm6 d_therm7 d_therm8 d_therm9 d_therm10 d_therm11 d_therm12
-+ d_therm13 d_therm14 d_therm15 d_therm16 d_therm17 d_therm18 d_therm19
-+ d_therm20 d_therm21 d_therm22 d_therm23 d_therm24 d_therm25 d_therm26
-+ d_therm27 d_therm28 d_therm29 d_therm30 d_therm31 d_therm32 d_therm33
-+ d_therm34 d_therm35 d_therm36 d_therm37 d_therm38 d_therm39 d_therm40
-+ d_therm41 d_therm42 d_therm43 d_therm44 d_therm45 d_therm46 d_therm47
-+ d_therm48 d_therm49 d_therm50 d_therm51 d_therm52 d_therm53 d_therm54
-+ d_therm55 d_therm56 d_therm57 d_therm58 d_therm59 d_therm60 d_therm61
-+ d_therm62 d_therm63] [neg_a neg_b therm0 therm1 therm2 therm3 therm4 therm5
-+ therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
-+ therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
-+ therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33
-+ therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42
-+ therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51
-+ therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
-+ therm61 therm62 therm63] logic_out
+abridge_out [d_neg_a d_neg_b d_coarse_select0 d_coarse_select1 d_coarse_select2
++ d_coarse_select3 d_coarse_select4 d_coarse_select5 d_coarse_select6
++ d_fine_select0 d_fine_select1 d_fine_select2 d_fine_select3 d_fine_select4
++ d_fine_select5 d_fine_select6 d_fine_select7] [neg_a neg_b coarse_select0
++ coarse_select1 coarse_select2 coarse_select3 coarse_select4 coarse_select5
++ coarse_select6 fine_select0 fine_select1 fine_select2 fine_select3
++ fine_select4 fine_select5 fine_select6 fine_select7] logic_out
 .model logic_out dac_bridge (out_low=0 out_high={vddd} t_rise=100p t_fall=100p)
 
 * code readout, for measurement only

@@ -17,7 +17,8 @@ A static divide-by-two turns the 200 MHz reference into four square waves
 ``ph0`` to ``ph3`` in quadrature. Four charge pumps integrate them into
 triangles on cap_cmim. The interpolator weights the in-phase pair (``tri0``
 against ``tri2``) and the quadrature pair (``tri1`` against ``tri3``) with a
-64-unit current-steering array and sums the result into a resistive load. A
+64-cell current-steering array, steered in 15 segments, and sums the result
+into a resistive load. A
 squarer turns the sum into ``pi_clk``. On each rising edge of ``pi_clk`` the
 slicer samples the tone, so a high decision means that the clock is late. Two
 latches retime the decision on the falling edge, and the integrator, which
@@ -26,11 +27,12 @@ runs on ``pi_clk`` itself, steps the code down when late and up when early.
 .. code-block:: text
 
     clk200 -> divider -> 4 pumps -> tri0..3 -> pi_input -> pi_array -> squarer -> pi_clk
-    rst_n  ->  ph0..3                          (signs,     (64 units)               |
-                                                coupling)                            |
+    rst_n  ->  ph0..3                          (signs,     (64 cells,               |
+                                                coupling)   15 segments)             |
     sig_p, sig_n -> slicer <---------------------------------------------------------+
                       | dec
-                    retime -> late -> kitap_ctrl -> therm[63:0], neg_a, neg_b
+                    retime -> late -> kitap_ctrl -> coarse_select[6:0], fine_select[7:0],
+                                                    neg_a, neg_b
     kitap_bias -> vbn, vbp, vcm, vgate
 
 1.1 Linear interpolation
@@ -39,11 +41,11 @@ runs on ``pi_clk`` itself, steps the code down when late and up when early.
 Within a quadrant both selected triangles run on straight segments of equal
 slope. The zero crossing of ``n_I f(tri_I) + n_Q f(tri_Q)`` then moves by
 ``n_Q/64`` of 90 degrees, provided that every conducting pair has the same
-transfer ``f``. Each of the 64 units therefore owns two small pairs, one on
-each channel, and steers its single unit current into one of them. A pair is
-never shared between units, so a phase is weighted by its unit count and not
-by the transconductance of a shared tail, which would grow with the square
-root of the count and leave about 3 LSB of INL.
+transfer ``f``. Each of the 64 cells therefore owns two small pairs, one on
+each channel, and its unit current flows into one of them. A pair is never
+shared between cells, so a phase is weighted by its cell count and not by the
+transconductance of a shared tail, which would grow with the square root of
+the count and leave about 3 LSB of INL.
 
 1.2 Code and sign chain
 ------------------------------------------------------------------------------
@@ -54,12 +56,17 @@ For a code ``c`` the quadrant is ``q = c[7:6]`` and the position is
 =================  ==========================  ==========================
 Signal             Even quadrant               Odd quadrant
 =================  ==========================  ==========================
-units on tri1/3    ``k``                       ``64 - k``
+cells on tri1/3    ``n_Q = k``                 ``n_Q = 64 - k``
 ``neg_a``          ``q[1] xor q[0]``           ``q[1] xor q[0]``
 ``neg_b``          ``q[1]``                    ``q[1]``
 =================  ==========================  ==========================
 
-A channel changes sign only while it carries no units, and code 255 wraps to
+The array is steered in 7 coarse segments of 8 cells and 8 fine segments of
+one cell. ``n_Q`` is split as ``8a + b`` with ``a = min(7, floor(n_Q/8))``
+coarse and ``b = n_Q - 8a`` fine segments on the quadrature channel, both
+thermometer-coded from bit 0 (``coarse_select``, ``fine_select``), so
+``n_Q = 64`` puts every segment there. A channel changes sign only while it
+carries no cells, and code 255 wraps to
 0 in the same way. The divider gives ``ph0`` from the slave, ``ph1`` from the
 master's complement, ``ph2`` from the slave's complement and ``ph3`` from the
 master, so ``ph(p+1)`` lags ``ph(p)`` by 90 degrees. A higher code therefore
@@ -74,12 +81,17 @@ reset released.
 ------------------------------------------------------------------------------
 
 ``kitap_ctrl`` holds an accumulator of 8 integer and 3 fractional bits that
-wraps around the circle. After reset or load it steps 2 LSB a cycle. After 3
-reversals of ``late`` it steps 1/4 LSB, and after 64 such cycles it raises
-``locked``. A run of 32 equal decisions in fine steps means that the tone has
-moved away, so it clears ``locked`` and restores 2 LSB steps. The decoder
-drives ``therm``, ``neg_a`` and ``neg_b`` from flip-flops loaded with the
-decoded next code, so no decoding glitch reaches the array. A decision taken
+wraps around the circle. After reset or load it steps 2 LSB a cycle. With the
+two-cycle latency these coarse steps settle into a limit cycle about 6 codes
+wide. At the third reversal of ``late`` the accumulator is set to the centre
+of the last two turning points, which lies within about 1 LSB of the lock,
+and the integrator steps 1/4 LSB from there. Without that restart the fine
+steps had to walk up to 6 codes at 4 cycles a code. After 64 fine cycles it
+raises ``locked``. A run of 32 equal decisions in fine steps means that the
+tone has moved away, so it clears ``locked`` and restores 2 LSB steps. The
+decoder drives ``coarse_select``, ``fine_select``, ``neg_a`` and ``neg_b``
+from flip-flops loaded with the decoded next code, so no decoding glitch
+reaches the array. A decision taken
 at edge ``n`` is retimed by the falling edge, taken by the integrator at edge
 ``n+1``, and reaches the array 2 ns later, well before edge ``n+2``.
 

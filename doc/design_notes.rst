@@ -86,16 +86,19 @@ named.
     made before the first analysis. In the control language ``>`` redirects
     output, so comparisons use ``gt`` and ``lt``.
 
-4.4 Interpolator bench misses an edge on the clk200 grid (open)
-    The bench times each code's rising edge in the 10 ns window of its second
+4.4 Interpolator bench missed an edge on the clk200 grid
+    The bench timed each code's rising edge in the 10 ns window of its second
     cycle. At typical the edge of code 40 lies within a few ps of the grid,
     and while the phase still settled after the code change it fell just
     outside the window, so the run stopped with no edge for that code. A
     window opening 9.5 ns after the change was tried and withdrawn, because
     it took the first cycle's edge for codes near the grid, which had not
-    settled (178 ps early for code 40 at fast_hot, 5.1 LSB of INL). The fix
-    still to be made is to change each code half a period away from its
-    expected edge.
+    settled (178 ps early for code 40 at fast_hot, 5.1 LSB of INL). The
+    interpolator decks now drive the array through ``kitap_ctrl`` with load
+    held high, so every code reaches the array 2 ns after a ``pi_clk`` edge,
+    and the bench counts edges instead of opening time windows. Each code's
+    edge is the last one before the next code, about 18 ns after the array
+    changed.
 
 4.5 Slicer bench took a low decision for a missing one
     The bench marks a decision it cannot read with -1 V and stopped on any
@@ -111,3 +114,52 @@ named.
     halved the cost on quadgen with edge times within 5 ps, and trapezoidal
     integration took another quarter off the whole loop, which converged
     with it at all three corners.
+
+4.7 Tracking runs preset from another array's lock
+    The zero-delay tracking run started at code 49, the lock of an earlier
+    array, while this design locked at 39.7 at typical and 25.8 at
+    slow_cold. The runs therefore started 9.3 and 23.2 LSB from lock. The
+    bench now finds each corner's lock in a 32-cycle search run from code 40
+    and presets every scored run 3 codes above its expected lock. At
+    slow_cold the search found 23.75 and the four runs started 1.9 to 6.1 LSB
+    from their locks (bench run of the tracking bench at slow_cold).
+
+4.8 First recorded cycle could still hold the preset
+    A search run read a change of 0 between its first two cycles and took it
+    for the start of the fine steps. The first ``pi_clk`` edge came within a
+    few ps of the release of ``load`` and loaded the preset once more. Every
+    whole-loop record now starts with the first edge more than 0.1 ns after
+    the release.
+
+4.9 Whole-loop run stopped with a time step too small
+    With trapezoidal integration a tracking run at typical stopped 0.3 ns
+    after a rising ``pi_clk`` edge with a time step of 1e-22 s and no
+    trouble node named. The stop repeated exactly in a rerun of that run
+    alone. Gear integration passed the same point, as did small changes of
+    the bridge delays or edges, which only move the event times. The
+    whole-loop benches now use gear, the configuration's method, which
+    costs about a third more time a cycle (399 s against 292 s for the
+    34-cycle rerun).
+
+5. Loop
+================================================================================
+
+5.1 Fine steps walked from the end of the coarse steps
+    The coarse steps' limit cycle spans about 6 codes with the two-cycle
+    latency, and the fine steps started wherever the third reversal left the
+    code, up to 6 codes from lock, which 1/4 LSB steps walk at 4 cycles a
+    code. A tracking run at slow_cold was still rising at cycles 60 to 63,
+    and its 32-cycle average read a drift. The integrator now restarts its
+    fine steps from the centre of the last two turning points. The Icarus
+    bench shows the fine steps beginning by cycle 12 within 1 LSB of the
+    tone, from presets 8 codes either side at 8 lock positions.
+
+5.2 Slow drift after the start of a whole-loop run (open)
+    In the tracking runs at slow_cold the code rises by about 3 codes over
+    the 52 cycles of the runs in quadrants 0 to 2, while the run at 8.1 ns
+    (quadrant 3) holds still. The acquisition at typical drifts by about
+    1 code between cycles 70 and 112. A common drift largely cancels in the
+    tracking error, which subtracts the zero-delay run, but it moves each
+    run's average with the cycle at which its window starts. The time
+    constant, several hundred ns, matches the gate-line coupling (230 ns)
+    more than any bias node (35 ns or less). The cause is not yet shown.

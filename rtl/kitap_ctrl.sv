@@ -8,7 +8,8 @@ module kitap_ctrl (
     input  logic        load,
     input  logic        late,
     input  logic [7:0]  load_code,
-    output logic [63:0] therm,
+    output logic [6:0]  coarse_select,
+    output logic [7:0]  fine_select,
     output logic        neg_a,
     output logic        neg_b,
     output logic [7:0]  code,
@@ -27,6 +28,8 @@ module kitap_ctrl (
 
     logic [10:0] accumulator;
     logic [10:0] accumulator_next;
+    logic [10:0] turn;
+    logic [10:0] centre;
     logic [1:0]  reversals;
     logic        fine;
     logic        last_late;
@@ -40,10 +43,22 @@ module kitap_ctrl (
     // Integrator
     // =========================================================================
 
+    // The coarse limit cycle spans about 6 codes with the two-cycle latency.
+    // Fine steps therefore start from the centre of the last two turning
+    // points, not from wherever the third reversal left the code.
+    logic        shift_gear;
+    logic [10:0] span;
+
+    assign shift_gear = primed && !fine && (late != last_late) && (reversals == 2'(REVERSALS - 1));
+    assign span       = turn - accumulator;
+    assign centre     = accumulator + {span[10], span[10:1]};
+
     // late means the clock rose after the tone's crossing: lower the code
     always_comb begin
         if (load)
             accumulator_next = {load_code, 3'b000};
+        else if (shift_gear)
+            accumulator_next = centre;
         else if (late)
             accumulator_next = accumulator - (fine ? FINE_STEP : COARSE_STEP);
         else
@@ -60,6 +75,7 @@ module kitap_ctrl (
     always_ff @(posedge pi_clk or negedge rst_n) begin
         if (!rst_n) begin
             accumulator <= '0;
+            turn        <= '0;
             reversals   <= '0;
             fine        <= 1'b0;
             last_late   <= 1'b0;
@@ -86,6 +102,7 @@ module kitap_ctrl (
                     run_length <= run_length + 5'd1;
 
                 if (primed && !fine && late != last_late) begin
+                    turn <= accumulator;
                     if (reversals == 2'(REVERSALS - 1))
                         fine <= 1'b1;
                     else
@@ -106,26 +123,36 @@ module kitap_ctrl (
     // Decoder, registered so the array sees no decoding glitch
     // =========================================================================
 
+    // n_Q = 8 a + b, with a coarse segments of 8 cells (at most 7) and b
+    // fine segments of one cell (0 to 8) on the quadrature channel
+
     logic [1:0] quadrant;
     logic [5:0] fraction;
     logic [6:0] quadrature_units;
+    logic [2:0] coarse_count;
+    logic [3:0] fine_count;
 
     assign quadrant         = code_next[7:6];
     assign fraction         = code_next[5:0];
     assign quadrature_units = quadrant[0] ? 7'd64 - 7'(fraction) : 7'(fraction);
+    assign coarse_count     = (quadrature_units == 7'd64) ? 3'd7 : quadrature_units[5:3];
+    assign fine_count       = 4'(quadrature_units - {1'b0, coarse_count, 3'b000});
 
     always_ff @(posedge pi_clk or negedge rst_n) begin
         if (!rst_n) begin
-            code  <= '0;
-            therm <= '0;
-            neg_a <= 1'b0;
-            neg_b <= 1'b0;
+            code          <= '0;
+            coarse_select <= '0;
+            fine_select   <= '0;
+            neg_a         <= 1'b0;
+            neg_b         <= 1'b0;
         end else begin
             code  <= code_next;
             neg_a <= quadrant[1] ^ quadrant[0];
             neg_b <= quadrant[1];
-            for (int unit = 0; unit < 64; unit++)
-                therm[unit] <= (7'(unit) < quadrature_units);
+            for (int segment = 0; segment < 7; segment++)
+                coarse_select[segment] <= (3'(segment) < coarse_count);
+            for (int segment = 0; segment < 8; segment++)
+                fine_select[segment] <= (4'(segment) < fine_count);
         end
     end
 

@@ -33,6 +33,11 @@ if {[catch {
             foreach name {lock_cycles start_distance_lsb locked final_code} {
                 measure::figure $name [dict get $result $name]
             }
+            if {[catch {measure::fine_start $record} fine]} {
+                puts "acquire: $fine"
+            } else {
+                measure::figure fine_start_cycle $fine
+            }
         }
         tracking {
             # tracking.txt: delay_ps start_code cycle code
@@ -54,9 +59,9 @@ if {[catch {
             measure::figure start_distance_lsb [dict get $result start_distance_lsb]
             measure::figure zero_code [dict get $result zero_code]
             foreach run [dict get $result runs] {
-                lassign $run delay locked distance
-                puts [format "tracking run at %g ps: locked code %.3f, start %.3f LSB away, error %.3f LSB" \
-                          $delay $locked $distance \
+                lassign $run delay locked distance fine
+                puts [format "tracking run at %g ps: fine steps from cycle %d, locked code %.3f, start %.3f LSB away, error %.3f LSB" \
+                          $delay $fine $locked $distance \
                           [measure::tracking_error $locked [dict get $result zero_code] $delay]]
             }
         }

@@ -116,21 +116,38 @@ proc measure::tracking_error {code zero_code delay_ps} {
     return [wrap [expr {$code - $zero_code - $delay_ps / $lsb_ps}]]
 }
 
-# runs: list of {delay_ps start_code record}; the first has zero delay
-proc measure::tracking {runs {first 32} {last 63}} {
+# first cycle whose change is not a coarse step of 2 LSB
+proc measure::fine_start {record} {
+    check_codes $record
+    for {set cycle 1} {$cycle < [llength $record]} {incr cycle} {
+        set step [wrap [expr {[lindex $record $cycle] - [lindex $record $cycle-1]}]]
+        if {abs($step) != 2.0} {
+            return $cycle
+        }
+    }
+    error "the record never leaves its 2 LSB steps"
+}
+
+# runs: list of {delay_ps start_code record}; the first has zero delay. Each
+# run averages the window cycles that begin settle cycles after its fine
+# steps began.
+proc measure::tracking {runs {settle 8} {window 32}} {
     if {[llength $runs] < 2} {
         error "tracking needs the zero-delay run and at least one delayed run"
     }
     set results {}
     foreach run $runs {
         lassign $run delay_ps start record
-        if {[llength $record] <= $last} {
-            error "tracking run at $delay_ps ps holds [llength $record] cycles, fewer than [expr {$last + 1}]"
-        }
         check_codes $record
         check_codes [list $start]
+        set fine [fine_start $record]
+        set first [expr {$fine + $settle}]
+        set last [expr {$first + $window - 1}]
+        if {[llength $record] <= $last} {
+            error "tracking run at $delay_ps ps holds [llength $record] cycles, fewer than [expr {$last + 1}] (fine steps from cycle $fine)"
+        }
         set locked [circular_mean [lrange $record $first $last]]
-        lappend results [list $delay_ps $locked [distance $start $locked]]
+        lappend results [list $delay_ps $locked [distance $start $locked] $fine]
     }
 
     lassign [lindex $results 0] zero_delay zero_code zero_start

@@ -11,13 +11,17 @@ module kitap_ctrl_tb;
     logic        load = 1'b0;
     logic        late = 1'b0;
     logic [7:0]  load_code = 8'd0;
-    logic [63:0] therm;
+    logic [6:0]  coarse_select;
+    logic [7:0]  fine_select;
     logic        neg_a;
     logic        neg_b;
     logic [7:0]  code;
     logic        locked;
 
     logic [7:0] decoded [10] = '{8'd0, 8'd1, 8'd63, 8'd64, 8'd65, 8'd127, 8'd128, 8'd191, 8'd192, 8'd255};
+    logic [7:0] swaps [4] = '{8'd63, 8'd127, 8'd191, 8'd255};
+    int         decoded_pair [2] = '{0, 1};
+    real        lock_positions [8] = '{40.1, 40.3, 40.5, 40.7, 40.9, 71.2, 130.6, 255.4};
 
     int checks = 0;
     int failures = 0;
@@ -53,6 +57,59 @@ module kitap_ctrl_tb;
         return value[6] ? 64 - int'(value[5:0]) : int'(value[5:0]);
     endfunction
 
+    // units on the quadrature channel, 8 a coarse segment and 1 a fine one
+    function automatic int selected_units();
+        return 8 * $countones(coarse_select) + $countones(fine_select);
+    endfunction
+
+    // both selects thermometer-coded from bit 0, and the fine segments in
+    // use only while fewer than 7 coarse segments leave room below 8
+    function automatic bit segments_ordered();
+        int coarse = $countones(coarse_select);
+        int fine   = $countones(fine_select);
+        return coarse_select == 7'((1 << coarse) - 1) && fine_select == 8'((1 << fine) - 1)
+               && (coarse == 7 || fine < 8);
+    endfunction
+
+    task automatic check_decoding(input logic [7:0] value);
+        check(code == value, $sformatf("load %0d", value));
+        check(selected_units() == quadrature_units(value), $sformatf("units at %0d", value));
+        check(segments_ordered(), $sformatf("segment order at %0d", value));
+        check(neg_a == (value[7] ^ value[6]) && neg_b == value[7], $sformatf("signs at %0d", value));
+    endtask
+
+    // circular distance of a code from a lock position, -128 to +128
+    function automatic real offset_from(input logic [7:0] value, input real lock_position);
+        real offset = real'(value) - lock_position;
+        while (offset >= 128.0) offset -= 256.0;
+        while (offset < -128.0) offset += 256.0;
+        return offset;
+    endfunction
+
+    // Loop with the two-cycle latency: the slicer samples the tone with the
+    // code in force at an edge, and the integrator acts on that decision at
+    // the next edge. A code above the lock position is late.
+    task automatic tone_loop(input real lock_position, input int cycles, output int first_fine,
+                             output real fine_offset, output real mean_offset);
+        logic decision = 1'b0;
+        real  sum = 0.0;
+        first_fine = -1;
+        fine_offset = 0.0;
+        for (int count = 0; count < cycles; count++) begin
+            late = decision;
+            decision = offset_from(code, lock_position) > 0.0;
+            @(posedge pi_clk);
+            #1;
+            if (first_fine < 0 && dut.fine) begin
+                first_fine = count;
+                fine_offset = offset_from(code, lock_position);
+            end
+            if (count >= cycles - 32)
+                sum += offset_from(code, lock_position);
+        end
+        mean_offset = sum / 32.0;
+    endtask
+
     // =========================================================================
     // Sequences
     // =========================================================================
@@ -62,8 +119,8 @@ module kitap_ctrl_tb;
 
         // reset: every output known
         #12;
-        check((^{therm, neg_a, neg_b, code, locked}) !== 1'bx, "outputs known in reset");
-        check(code == 0 && therm == 0 && !neg_a && !neg_b, "reset code 0");
+        check((^{coarse_select, fine_select, neg_a, neg_b, code, locked}) !== 1'bx, "outputs known in reset");
+        check(code == 0 && coarse_select == 0 && fine_select == 0 && !neg_a && !neg_b, "reset code 0");
         rst_n = 1'b1;
 
         // decoder at the quadrant edges
@@ -71,11 +128,37 @@ module kitap_ctrl_tb;
             logic [7:0] value;
             value = decoded[index];
             preset(value);
-            check(code == value, $sformatf("load %0d", value));
-            check($countones(therm) == quadrature_units(value), $sformatf("units at %0d", value));
-            check(therm == (64'(1) << quadrature_units(value)) - 1 || quadrature_units(value) == 64,
-                  $sformatf("thermometer order at %0d", value));
-            check(neg_a == (value[7] ^ value[6]) && neg_b == value[7], $sformatf("signs at %0d", value));
+            check_decoding(value);
+        end
+
+        // every coarse transition, up and back, in quadrants 0 and 1
+        for (int units = 7; units < 64; units += 8) begin
+            foreach (decoded_pair[side]) begin
+                logic [7:0] below;
+                logic [7:0] above;
+                below = 8'(units);
+                above = 8'(units + 1);
+                if (side == 1) begin
+                    below = 8'(128 - units - 1);
+                    above = 8'(128 - units);
+                end
+                preset(below);
+                check_decoding(below);
+                preset(above);
+                check_decoding(above);
+                preset(below);
+                check_decoding(below);
+            end
+        end
+
+        // quadrant swaps, one step each way
+        foreach (swaps[index]) begin
+            preset(swaps[index]);
+            check_decoding(swaps[index]);
+            preset(swaps[index] + 8'd1);
+            check_decoding(swaps[index] + 8'd1);
+            preset(swaps[index]);
+            check_decoding(swaps[index]);
         end
 
         // coarse steps: early raises, late lowers, and 255 wraps to 1
@@ -120,6 +203,41 @@ module kitap_ctrl_tb;
         check(!locked, "load clears lock");
         cycle(1'b0);
         check(code == 12, "coarse after load");
+
+        // gear shift: fine steps start near the lock from presets 8 codes
+        // either side, and a 32-cycle average then sits on it
+        foreach (lock_positions[index]) begin
+            for (int offset = -8; offset <= 8; offset += 2) begin
+                int  first_fine;
+                real fine_offset;
+                real mean_offset;
+                real lock_position;
+                lock_position = lock_positions[index];
+                preset(8'($rtoi(lock_position) + offset));
+                tone_loop(lock_position, 48, first_fine, fine_offset, mean_offset);
+                $display("tone at %5.1f, preset %+0d: fine from cycle %0d at %+5.2f LSB, mean %+5.2f LSB",
+                         lock_position, offset, first_fine, fine_offset, mean_offset);
+                check(first_fine >= 0 && first_fine <= 12,
+                      $sformatf("fine steps by cycle 12 (tone %.1f, preset %+0d)", lock_position, offset));
+                check(fine_offset >= -1.5 && fine_offset <= 1.5,
+                      $sformatf("fine steps start within 1.5 LSB (tone %.1f, preset %+0d)", lock_position, offset));
+                check(mean_offset >= -1.0 && mean_offset <= 1.0,
+                      $sformatf("mean within 1 LSB (tone %.1f, preset %+0d)", lock_position, offset));
+            end
+        end
+
+        // acquisition from 110 codes away, as the acquire bench starts
+        begin
+            int  first_fine;
+            real fine_offset;
+            real mean_offset;
+            preset(8'd150);
+            tone_loop(40.4, 120, first_fine, fine_offset, mean_offset);
+            $display("tone at  40.4, preset +110: fine from cycle %0d at %+5.2f LSB, mean %+5.2f LSB",
+                     first_fine, fine_offset, mean_offset);
+            check(first_fine >= 50 && first_fine <= 64, "acquisition reaches fine steps by cycle 64");
+            check(mean_offset >= -1.0 && mean_offset <= 1.0, "acquisition mean within 1 LSB");
+        end
 
         $display("kitap_ctrl_tb: %0d checks, %0d failures", checks, failures);
         $finish;

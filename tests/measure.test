@@ -120,10 +120,29 @@ test tracking-4 {the farthest start is picked in either order} -body {
          [near [dict get [measure::tracking [list $zero $far_start $near_start]] start_distance_lsb] 8.0]
 } -result {1 1}
 
-test tracking-5 {the average uses cycles 32 to 63 only} -body {
-    set record [concat [lrepeat 32 200] [lrepeat 32 60]]
+test tracking-5 {the average begins 8 cycles after the fine steps} -body {
+    set coarse {200 202 204 206 208 210 208 206 204 206}
+    set record [concat $coarse [lrepeat 8 100] [lrepeat 32 60]]
     dict get [measure::tracking [list [list 0 60 $record] [list 1300 93 [lrepeat 64 93.28]]]] zero_code
 } -result 60.0
+
+test tracking-7 {a run too short for its window fails} -body {
+    set coarse {200 202 204 206 208 210 208 206 204 206}
+    set record [concat $coarse [lrepeat 39 60]]
+    measure::tracking [list [list 0 60 $record] [list 1300 93 [lrepeat 64 93.28]]]
+} -returnCodes error -match glob -result {*fewer than 50 (fine steps from cycle 10)*}
+
+test fine-1 {fine steps begin at the first change that is not 2 LSB} -body {
+    list [measure::fine_start {40 42 44 42 40 41 41 42}] [measure::fine_start {40 38 36 38 39}]
+} -result {5 4}
+
+test fine-2 {a 2 LSB step across the wrap is still coarse} -body {
+    measure::fine_start {254 0 2 0 254 255}
+} -result 5
+
+test fine-3 {a record of coarse steps only fails} -body {
+    measure::fine_start {40 42 44 42 40 38}
+} -returnCodes error -match glob -result {*never leaves*}
 
 test tracking-6 {a first run with a delay fails} -body {
     measure::tracking [list [list 1300 93 [lrepeat 64 93]] [list 0 60 [lrepeat 64 60]]]
