@@ -77,7 +77,7 @@ Vout_n   out_n    0        {vout}
 .control
 set noaskquit
 
-* Newton's tolerance must sit far below the 3 uA of signal on 130 uA lines
+* The step moves about 9 uA on lines of 130 uA, so the tolerances are tightened
 option reltol=1e-7 abstol=1e-14 vntol=1e-9
 let half = step/2
 

@@ -233,9 +233,21 @@ while k lt edges
   let settled_count[settled - 1] = settled_count[settled - 1] + 1
   let k = k + 1
 end
+
+let k = 0
+while k lt settled
+  if settled_count[k] lt 2
+    let code = settled_code[k]
+    echo "Error: code $&code held for fewer than two pi_clk edges"
+    quit 1
+  end
+  let k = k + 1
+end
+
+* The counts are checked before trimming, because a slice of one element
+* is a scalar, which cannot be indexed.
 let settled_time = settled_time[0, settled - 1]
 let settled_code = settled_code[0, settled - 1]
-let settled_count = settled_count[0, settled - 1]
 let settled_phase = (settled_time - 10n*floor(settled_time/10n))*1e12
 
 * edge list for the record
@@ -249,13 +261,4 @@ while k lt edges
   let k = k + 1
 end
 
-let k = 0
-while k lt settled
-  if settled_count[k] lt 2
-    let code = settled_code[k]
-    echo "Error: code $&code held for fewer than two pi_clk edges"
-    quit 1
-  end
-  let k = k + 1
-end
 .endc

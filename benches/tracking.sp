@@ -32,10 +32,11 @@ let lsb = 39.0625e-12
 let preset = 0
 let delay_ps = 0
 let average_from = 0
+let average_to = 0
 let idd_ma = 0
 let zero_lock = 0
 let found = 0
-let codes = vector(52)
+let codes = vector(60)
 
 * ==============================================================================
 * Pre-run to periodic steady state
@@ -124,16 +125,16 @@ foreach applied 0 1.3e-9 4.6e-9 8.1e-9
   alterparam delay=$applied
   reset
 
-  * 50 ns of settling then 52 cycles, enough for fine steps from cycle 12
+  * 50 ns of settling then 60 cycles, enough for fine steps from cycle 20
   * and the 32 averaged cycles 8 cycles later
   save pi_clk code vdd#branch
-  tran 0.1n 0.58u
+  tran 0.1n 0.66u
   rusage all
 
   let delay_ps = $applied * 1e12
   let from = release_time + 0.1e-9
   let cycle = 0
-  while cycle < 52
+  while cycle < 60
     let edge = -1
     meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
     if edge < 0
@@ -147,13 +148,17 @@ foreach applied 0 1.3e-9 4.6e-9 8.1e-9
     if cycle = 20
       let average_from = edge
     end
+    if cycle = 51
+      let average_to = edge
+    end
     let from = edge + 1e-9
     let cycle = cycle + 1
   end
 
-  * supply current in lock, and the lock that places the next presets
+  * supply current over cycles 20 to 51, and the lock that places the next
+  * presets from cycles 36 to 51
   if $applied = 0
-    meas tran supply avg vdd#branch from=$&average_from to=$&edge
+    meas tran supply avg vdd#branch from=$&average_from to=$&average_to
     let idd_ma = -supply * 1e3
     echo "idd_ma = $&idd_ma"
     let sum = 0

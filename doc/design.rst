@@ -139,10 +139,21 @@ stores while it is off, which would otherwise lift the triangle's mean.
 Each gate line is fed through its own cap_cmim and biased at ``vgate``
 through rppd, because no single common mode keeps both the pumps and the
 array stack saturated at 1.08 V. The channel signs are swapped ahead of the
-coupling capacitors, so a swap leaves the coupled charge in place. A unit is
-one NMOS source, a two-way switch and two unit pairs with no cascode, because
-source, switch, pair and load fit 1.08 V only without a cascode or a second
-switch in series.
+coupling capacitors, so a swap leaves the coupled charge in place. A cell is
+a unit source and two unit pairs with no cascode, because source, switch,
+pair and load fit 1.08 V only without a cascode or a second switch in series.
+
+The 64 cells are steered in 15 segments, 7 coarse segments of 8 cells and 8
+fine segments of one cell. Each segment has one two-way switch, one local
+inverter pair on its select line and pull-ups on its idle side. Every cell
+keeps its own pairs and its own four rhigh degeneration resistors. Only a
+coarse segment's 8 sources are merged, by m = 8 on the kit's device, whose
+mismatch then draws the spread of 8 sources. Resistors are never merged by
+summed width, because the kit subtracts its width offset once a device and
+a merged rhigh is 14 % low. The first array steered every cell on its own
+and held 832 MOS. The segmented array holds 391 MOS and 256 rhigh, and the
+whole loop fell from about 15 to 8.5 CPU seconds a 10 ns cycle (acquire
+bench at typical, trapezoidal integration).
 
 2.4 Slicer and retiming
 ------------------------------------------------------------------------------
@@ -183,14 +194,16 @@ records (lock, tracking error, INL, flip point) are computed by
 Bench          Circuit                       Figures
 =============  ============================  ==================================
 acquire        whole loop                    lock_cycles, start_distance_lsb,
-                                             locked, first_ph0_edge_ns
-tracking       whole loop, four runs         phase_error_lsb,
-                                             start_distance_lsb, idd_ma
-interpolator   bias, quadgen, kitap_interp   inl_lsb, step8_ps,
-                                             divider_skew_ps
+                                             locked, fine_start_cycle,
+                                             first_ph0_edge_ns
+tracking       whole loop, a search run and  phase_error_lsb,
+               four scored runs              start_distance_lsb, idd_ma
+interpolator   bias, quadgen, kitap_interp,  inl_lsb, step8_ps,
+               kitap_ctrl                    divider_skew_ps
 slicer_offset  bias, slicer, retime          phase_offset_lsb, dec_late_100ps
 startup        bias with its mirror loads    settle_ns
 quadgen        bias and quadgen              triangle levels, divider_skew_ps
+array_weights  pi_array alone                inl_lsb
 =============  ============================  ==================================
 
 The whole-loop and interpolator benches first run bias, quadgen and pi_input
@@ -199,3 +212,55 @@ those node values with the divider in reset. The tone enters through 1 kOhm a
 side and starts at a rising zero crossing, clk200 enters through 50 Ohm with
 50 ps edges, and the logic's line drivers are d_cosim bridges on ``vddd`` with
 100 ps edges, 2 ns after ``pi_clk``.
+
+The acquire bench starts 110 codes above the lock at typical and runs 112
+cycles after the release, so a lock by cycle 80 is followed by the 32 cycles
+that define the final code. The tracking bench first runs a 32-cycle search
+from code 40, whose last 4 cycles give the corner's lock at zero delay. Each
+scored run is then preset 3 codes above its expected lock and runs 60
+cycles. Its 32-cycle average begins 8 cycles after its fine steps began, the
+first cycle whose change is not a 2 LSB step, and a run whose fine steps
+began after cycle 20 fails. The interpolator benches share
+``benches/kitap_interp.inc``, which drives the array through ``kitap_ctrl``
+with load held high, so every code reaches the array 2 ns after a ``pi_clk``
+edge as in the loop. Each code is held 2 cycles, and its edge is the last
+one before the next code.
+
+3.1 Simulation cost
+------------------------------------------------------------------------------
+
+The cost of a run follows its MOS count, because ngspice spends nearly all
+its time loading device equations. The segmented array cut the array from
+832 to 391 MOS and the interpolator bench from about 986 to 545. The next
+table gives the rates that were measured.
+
+==========================================  ===============  ================
+Run                                         CPU s a cycle    Run
+==========================================  ===============  ================
+whole loop, first array, trapezoidal        15               earlier CI run
+whole loop, segmented array, trapezoidal    8.5              bench run
+whole loop, segmented array, gear           about 12         CI run of 21f149f
+interpolator bench, segmented array, trap   7.3              bench run
+==========================================  ===============  ================
+
+The whole-loop benches use gear integration, because a trapezoidal tracking
+run stopped on a time step too small (design note 4.9). Gear costs more than
+the third that a rerun of the failing case showed, and it made the tracking
+bench, three runs of a search and four scored runs, the longest path of the
+CI run. The per-bench CPU minutes of that run are given in the next table.
+
+================  =====  ===================  ================================
+Bench             Runs   CPU minutes a run    Note
+================  =====  ===================  ================================
+acquire           3      about 33             pre-run and 118 cycles
+interpolator      8      about 15             3 corners and 5 samples
+tracking          3      about 58             search and four 52-cycle runs
+================  =====  ===================  ================================
+
+These are ngspice's own times in the CI run of 21f149f, on 8 cores that
+were shared with up to three other simulations for its first 40 minutes,
+so they run high. The slicer_offset and startup runs print no time and are
+not in the table. The scored tracking runs have since grown to 60 cycles,
+about 6 CPU minutes more a corner. The next cuts are a damped trapezoidal
+integration (``xmu``), which passed the failing case of note 4.9 in 319 s
+against 399 s for gear, and runs sized to each row's definition.

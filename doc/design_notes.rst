@@ -141,6 +141,24 @@ named.
     costs about a third more time a cycle (399 s against 292 s for the
     34-cycle rerun).
 
+4.10 A one-element slice cannot be indexed
+    ``interp_settle`` holds a single code, so the trimmed vector of edge
+    counts became a scalar and ngspice stopped with "indexing a scalar". The
+    counts are now checked before the vectors are trimmed.
+
+4.11 Step size lost at reset in array_weights
+    The array_weights deck made its step size after the first operating
+    point, and ``reset`` cleared it (note 4.3). It is now made before the
+    first analysis.
+
+4.12 Tracking run one cycle short at slow_cold
+    The scored tracking runs were 52 cycles long, enough for fine steps
+    from cycle 12. At slow_cold the coarse limit cycle swings 5 codes below
+    the lock, and the zero-delay run began its fine steps at cycle 13, so
+    its averaging window did not fit and the figures script failed (CI run
+    of 21f149f). The scored runs are now 60 cycles long, enough for fine
+    steps from cycle 20. The first 52 cycles and the presets are unchanged.
+
 5. Loop
 ================================================================================
 
@@ -162,4 +180,30 @@ named.
     tracking error, which subtracts the zero-delay run, but it moves each
     run's average with the cycle at which its window starts. The time
     constant, several hundred ns, matches the gate-line coupling (230 ns)
-    more than any bias node (35 ns or less). The cause is not yet shown.
+    more than any bias node (35 ns or less). The interpolator alone shows
+    the same drift at a constant code. ``interp_settle`` holds code 0 for
+    1.5 us and its phase falls by 82 ps (2.1 LSB) after 0.1 us, with a time
+    constant of about 250 ns (bench run at typical). The pre-run that sets
+    the gate lines' starting values loads them with a fixed capacitor in
+    place of the array, whose gate and neutralisation capacitance it leaves
+    out, which is the first suspect. The interpolator bench reads this drift
+    too, because it steps its codes in time.
+
+6. Interpolator
+================================================================================
+
+6.1 INL at slow_cold over the limit with the loop's code timing (open)
+    With codes and signs applied 2 ns after a ``pi_clk`` edge through
+    ``kitap_ctrl``, as the loop applies them, the interpolator bench reads
+    4.83 LSB at slow_cold, against 2.46 LSB for the earlier bench that
+    changed its codes 1 ns after the clk200 grid. The unsegmented array in
+    the new fixture reads 4.80 LSB, so the segments are not the cause. Each
+    sign swap leaves 15 to 20 mV on the pump triangles and the gate lines,
+    decaying over 100 to 200 ns, and its size and sign depend on the
+    instant of the swap. A relative tolerance of 1e-4 lowers the figure to
+    4.30 LSB, so integration accuracy accounts for about 0.5 LSB of it. The
+    fix to try is the fallback of review finding R8, a swap at the crossing
+    of the channel's triangles, retimed by ``ph0`` and ``ph1``. The steady
+    state drift of note 5.2 adds to the error, because the bench steps its
+    codes in time.
+

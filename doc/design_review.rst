@@ -26,27 +26,39 @@ that made them.
      - Blocks rows 2 and 3
      - Every unit owns two pairs and steers one unit current into one of them
      - ``interp_quadrant`` (codes 0 to 64 in steps of 4, crossing error
-       against k, aim 0.9 LSB): not run for this landing, so the finding is covered only by the structure of the array
+       against k, aim 0.9 LSB): 0.87 LSB at typical on the segmented array
+       (bench run). Not run at slow_cold
    * - R2
      - Without a stated phase order, ph1 could lead ph0 and the loop locks on
        the falling crossing
      - Blocks row 3
      - ph0 slave, ph1 master complement, ph2 slave complement, ph3 master;
        the sign chain is written once (design, section 1.2)
-     - ``interpolator`` prints ``step8_ps`` (aim 312 +- 40 ps): 292.8 ps at slow_cold and 336.8 ps at fast_hot (CI run), but 364.3 ps at typical (bench run), a listed miss of 12 ps.
+     - ``interpolator`` prints ``step8_ps`` (aim 312 +- 40 ps): 335.9 ps at
+       typical, 310.3 ps at slow_cold and 357.3 ps at fast_hot (CI run of
+       21f149f, segmented array).
        ``slicer_offset`` prints ``dec_late_100ps``: 1 at the three corners without mismatch, and 0 in 1 of the 30 mismatch samples at typical (bench run)
    * - R3
      - Divider latches start in any state, so lock is at c0 or c0 + 128
      - Rows 1 and 3 cannot be judged
      - Reset holds both latches low, and every whole-loop deck starts from it
      - ``acquire`` prints ``first_ph0_edge_ns`` and ``final_code`` at each
-       corner: first ph0 edge at 5.18, 5.27 and 5.13 ns and lock at codes 40.5, 26.5 and 46.5 at typical, slow_cold and fast_hot (CI run). slow_cold lies 14 codes from typical, a listed miss of the 8-code aim
+       corner: first ph0 edge at 5.18, 5.27 and 5.13 ns and lock at codes
+       40.5, 26.5 and 46.5 at typical, slow_cold and fast_hot (CI run of
+       21f149f, segmented array). slow_cold lies 14 codes from typical, a
+       listed miss of the 8-code aim
    * - R4
      - 48-cycle tracking runs averaged while the 2 LSB gear still settled
      - Degrades row 3
-     - 64-cycle runs averaging cycles 32 to 63
-     - ``tracking`` at typical: the four 64-cycle runs lock within 0.53 LSB of the applied delays (CI run). The model runs with presets of -8
-       to +8 wait for the model
+     - Each run averages 32 cycles that begin 8 cycles after its fine steps
+       began, and the fine steps restart from the centre of the coarse limit
+       cycle
+     - ``tracking`` prints the cycle at which each run's fine steps began
+       and fails a run too short for its window (tcltest tracking-5 and
+       tracking-7). The Icarus bench of ``kitap_ctrl`` runs a tone model at
+       8 lock positions with presets of -8 to +8: fine steps begin by cycle
+       12 within 1 LSB of the tone, and the 32-cycle mean lies within
+       0.45 LSB (passes). The real-number model runs wait for the model
    * - R5
      - The cosim wrapper had no clock input, so the integrator never stepped
      - Blocks rows 1, 3 and 7
@@ -54,7 +66,8 @@ that made them.
        explicit delays
      - ``acquire`` prints ``coarse_steps_per_edge`` (2 LSB on every pi_clk
        edge reads 1) and its record moves in the first cycle after release:
-       one 2 LSB step on every edge at each corner, moving down at typical and fast_hot and up, the shorter way round, at slow_cold, where the figure reads -1 (CI run)
+       one 2 LSB step on every edge at each corner, so the figure reads 1
+       at all three (CI run of 21f149f)
    * - R6
      - Code arithmetic was not circular (255/0 dither, 8.1 ns run, starts
        across the wrap, a frozen loop read as locked)
@@ -71,27 +84,38 @@ that made them.
      - Every whole-loop and interpolator bench first runs bias, quadgen and
        pi_input into periodic steady state and starts from those values
      - ``interp_settle`` (code 0 for 1.5 us, drift after 0.1 us, aim 0.1
-       LSB): not run for this landing
+       LSB): 2.13 LSB at typical on the segmented array (bench run), a listed
+       miss. The phase drifts by 82 ps with a time constant near that of the
+       gate-line coupling (design note 5.2)
    * - R8
      - Selectors behind the coupling capacitors shared gate charge between
        phases, 0.9 to 1.6 LSB in a sweep
      - Degrades rows 2 and 3
      - Two polarity swaps ahead of the coupling capacitors
-     - ``interp_sweep`` (56 to 120 and back, aim 0.2 LSB): not run for this landing
+     - ``interp_sweep`` (56 to 120 and back, aim 0.2 LSB): 1.17 LSB at
+       typical on the segmented array (bench run), a listed miss
    * - R9
      - CI time underestimated at 1.5 to 7 CPU seconds a cycle
      - CI time
      - Steady-state start, 2 cycles a code, coarse then fine slicer slide;
        the rate is measured
-     - Measured rate and CI times: about 15 CPU seconds a cycle of the whole loop, and 105 minutes of wall time and 446 CPU minutes for the CI run on 8 cores shared with other simulations, with the tracking bench's four runs as the longest path (CI run). This misses the 30-minute aim and would miss the 120-minute limit on 2 cores
+     - First array: about 15 CPU seconds a cycle of the whole loop, and 105
+       minutes of wall time and 446 CPU minutes for its CI run on 8 cores.
+       Segmented array: 8.5 CPU seconds a cycle with trapezoidal integration
+       (bench run) and about 12 with gear (CI run of 21f149f). The tracking
+       bench, about an hour a corner with gear, is still the longest path.
+       This misses the 30-minute aim and would miss the 120-minute limit on
+       2 cores
    * - R10
      - The INL split added to 1.8 LSB, and duty error moves ph1 and ph3 by
        its whole size
      - Degrades row 3
      - Shares restated at fast_hot, divider skew within 20 ps, clk200 duty
        within 0.4 %
-     - ``quadgen`` and ``interpolator`` print ``divider_skew_ps``:
-       6.1 ps at typical (bench run), 7.8 ps at slow_cold and 3.9 ps at fast_hot (CI run). The run at 49 % and 51 % clk200 duty has not been made
+     - ``quadgen`` and ``interpolator`` print ``divider_skew_ps``: 4.4 ps at
+       typical and 7.0 ps at slow_cold (bench runs of the interpolator on the
+       segmented array), 3.9 ps at fast_hot (earlier CI run). The run at 49 %
+       and 51 % clk200 duty has not been made
 
 2. Second review of the plan
 ================================================================================
@@ -125,8 +149,9 @@ following table gives each, with its state in this design.
    * - S3
      - Unregistered decoder outputs could pass through code 0 on a 31 to 32
        change and give pi_clk an extra edge
-     - ``therm``, ``neg_a`` and ``neg_b`` come from flip-flops loaded with the
-       decoded next code; the co-simulation gives them 2 ns after pi_clk
+     - ``coarse_select``, ``fine_select``, ``neg_a`` and ``neg_b`` come from
+       flip-flops loaded with the decoded next code; the co-simulation gives
+       them 2 ns after pi_clk
      - Fixed in ``kitap_ctrl`` and ``benches/kitap_loop.inc``; the 2 ns
        constraint in the logic's flow waits for the flow
    * - S4
@@ -137,3 +162,48 @@ following table gives each, with its state in this design.
        with mismatch
      - Not built yet: pi_array is not drawn, so rows 2 stand in the pending
        list
+
+3. Review of the segmented array
+================================================================================
+
+The plan was reviewed again when the array was split into 15 segments. The
+following table gives the three findings, each with its fix and the run that
+covers it. The extracted array does not exist yet, so the comparisons with it
+are not made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R11
+     - Only a segment's sources merge, so the loop keeps about 650 MOS and
+       runs near 10 s a cycle, not the 4-fold cut first expected
+     - CI time
+     - The estimate is restated, runs are cut to what each row needs, and
+       CI is held to a CPU budget
+     - Whole loop on the schematic array: 8.5 CPU seconds a cycle with
+       trapezoidal integration (bench run of acquire at typical) and
+       about 12 with gear (CI run of 21f149f). With the extracted array: not
+       run
+   * - R12
+     - A segment merged by summed width simulates a different rhigh, about
+       0.8 LSB of DNL at each coarse step
+     - Degrades rows 2 and 3
+     - Pairs and resistors are never merged, and sources merge only by m = 8
+       on the kit's device
+     - ``array_weights`` on the schematic: 0.005 LSB at typical (bench run).
+       The comparison with the extracted array waits for the layout
+   * - R13
+     - The new bus was named ``fine``, which the integrator already uses
+     - Blocks the build
+     - The buses are ``coarse_select[6:0]`` and ``fine_select[7:0]``
+     - ``tests/kitap_ctrl_tb.sv`` checks the decoding at every coarse
+       transition up and back and at the four quadrant swaps, and the cosim
+       build compares its ports with ``tests/cases/cosim_ports.txt``: both
+       pass
+

@@ -4,12 +4,14 @@ KITAP is the phase-measuring delay-locked loop of a frequency-domain near-infrar
 
 ```
  clk200 --> divider --> 4 charge pumps --> tri0..tri3 --> pi_input --> pi_array --> squarer --> pi_clk
-   rst_n -->  (ph0..ph3)                             (signs,       (64 units,                  |
-                                                      coupling)     own pairs)                 |
+   rst_n -->  (ph0..ph3)                             (signs,       (64 cells in                |
+                                                      coupling)     15 segments,               |
+                                                                    own pairs)                 |
  sig_p/sig_n --> slicer (coupling, preamp, StrongARM, SR latch) <------------------------------+
                    | dec
                  retime (falling edge) --> late --> kitap_ctrl (integrator, decoder)
-                                                      | therm[63:0], neg_a, neg_b
+                                                      | coarse_select[6:0], fine_select[7:0],
+                                                      | neg_a, neg_b
                                                       +--> pi_array, pi_input
  kitap_bias --> vbn, vbp, vcm, vgate to every block
 ```
@@ -18,27 +20,27 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures are from schematic simulations (no block is drawn yet) and come from two kinds of run. The CI run is `.ci/run` on a clean clone of the first complete landing, which runs `signoff run signoff/kitap.toml`. A bench run is `signoff sim signoff/kitap.toml BENCH` on the landed benches, made after the CI run where a bench was mended (the slicer's level check, `doc/design_notes.rst` 4.5).
+All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 21f149f (`signoff run signoff/kitap.toml`, 8 cores). That run stopped short of a verdict on the tracking bench at slow_cold, whose zero-delay run began its fine steps at cycle 13 and was one cycle too short for its averaging window (design note 4.12). The scored tracking runs are now 60 cycles long, and they repeat the first 52 cycles of that run unchanged, so its tracking figures at typical stand. The tracking figures at slow_cold and fast_hot come from bench runs (`signoff sim signoff/kitap.toml tracking`) of the 52-cycle deck made with trapezoidal integration, before the whole-loop benches moved to gear (design note 4.9).
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| 1. Lock from 96 or more codes away | 120 cycles | 68 (from 118.5) | 70 (from 123.5) | 65 (from 112.5) | CI run, acquire |
+| 1. Lock from 96 or more codes away | 120 cycles | 64 (from 109.5) | 70 (from 123.5) | 60 (from 103.5) | CI run, acquire |
 | Whole loop locks (function rows) | 1 | 1 | 1 | 1 | CI run, acquire |
-| 2. Interpolator INL, 32 codes | 3 LSB | no value (an edge on the clock grid left the window, note 4.4) | 2.47 | 1.71 | CI run |
-| 2. INL with mismatch, 5 samples | 3 LSB | 11.4 worst (3.0 to 11.4) | | | CI run |
-| 3. Locked-phase error | 4 LSB | 0.53 | 2.48 | 1.28 | CI run, tracking |
-| 3. Start of a tracking run from its lock | 8 LSB | 9.3 (unmet) | 23.2 (unmet) | 5.5 | CI run, tracking |
-| 4. Phase-offset sigma, 30 samples | 2 LSB | 1.52 | | | bench run, slicer_offset |
+| 2. Interpolator INL, 32 codes | 3 LSB | 1.79 | 4.83 (unmet) | 1.33 | CI run, interpolator |
+| 2. INL with mismatch, 5 samples | 3 LSB | 7.48 worst (2.99 to 7.48, unmet) | | | CI run, interpolator |
+| 3. Locked-phase error | 4 LSB | 0.66 | 2.92 | 1.28 | typical: CI run; slow_cold, fast_hot: bench runs (see below) |
+| 3. Start of a tracking run from its lock | 8 LSB | 3.88 | 6.09 | 4.72 | as above |
+| 4. Phase-offset sigma, 30 samples | 2 LSB | 1.52 | | | CI run, slicer_offset |
 | 5. Code wander at 20 dB SNR | 2 LSB | not built (model) | | | |
-| 6. Analog supply current in lock | 1.2 mA | 0.651 | 0.504 | 0.832 | CI run, tracking |
+| 6. Analog supply current in lock | 1.2 mA | 0.653 | | | CI run, tracking |
 | 7. Model against transistors | 2 LSB | not built (model) | | | |
 | Bias start-up | 200 ns | 47.3 | 63.2 | 37.5 | CI run, startup |
 
-Row 2 is held to the schematic array until pi_array is drawn and extracted. The rows that are not met, and every part not built yet, are listed in `signoff/pending` with their reasons. The acquisition at typical from the CI run is plotted below (`doc/acquire_typical.png`, made by `scripts/demo.tcl` from that run's record).
+Rows 2 are the extracted array's, so they stay in `signoff/pending` until pi_array is drawn, and the schematic figures above stand in. Every row not met and every part not built yet is listed in `signoff/pending` with its reason. The acquisition at typical from the CI run is plotted below (`doc/acquire_typical.png`, made by `scripts/demo.tcl` from that run's record).
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-The whole loop costs about 15 CPU seconds a 10 ns cycle with trapezoidal integration (CI run, acquire at typical: 43 CPU minutes for the pre-run and 157 cycles). The CI run took 105 minutes of wall time on 8 cores, shared with other simulations, and 446 CPU minutes, most of them in the tracking bench, whose four runs in a row at each corner are the longest path. That run ended with `SIGNOFF FAIL` on two rows, which have since been dealt with: tracking_start_distance is listed in `signoff/pending`, and phase_offset_sigma had 15 samples stopped by a slicer bench bug, since mended (design note 4.5). A whole CI run has not been repeated since.
+The whole loop with the segmented array costs 8.5 CPU seconds a 10 ns cycle with trapezoidal integration (bench run of acquire at typical) and about 12 with gear integration, which the whole-loop benches now use (CI run). In the CI run each acquire run took about 31 CPU minutes, each interpolator run about 12 and each tracking run about an hour, and the last tracking run started 27 minutes into the run, so the whole CI takes about 90 minutes on 8 cores. That is inside the 120-minute limit, but not by much, and would not fit a 2-core machine.
 
 ## Use
 
@@ -61,7 +63,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim and `vlngg
 |---|---|
 | `spice/` | Leaf cells (kitap_bias, kitap_divider, kitap_chargepump, kitap_pi_input, kitap_pi_array, kitap_squarer, kitap_slicer, kitap_retime) and the parents kitap_quadgen, kitap_interp and kitap_core |
 | `rtl/` | kitap_ctrl and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a bench, and the whole-loop fixture `kitap_loop.inc` |
+| `benches/` | ngspice decks, one a bench, the whole-loop fixture `kitap_loop.inc` and the interpolator fixture `kitap_interp.inc` |
 | `scripts/` | Tcl measurements (circular code arithmetic, lock, tracking error, INL, flip point) and the demo plot |
 | `tests/` | tcltest cases, the integrator's Icarus bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
