@@ -263,4 +263,4 @@ so they run high. The slicer_offset and startup runs print no time and are
 not in the table. The scored tracking runs have since grown to 60 cycles,
 about 6 CPU minutes more a corner. The next cuts are a damped trapezoidal
 integration (``xmu``), which passed the failing case of note 4.9 in 319 s
-against 399 s for gear, and runs sized to each row's definition.
+against 399 s for gear (note 4.9), and runs sized to each row's definition.

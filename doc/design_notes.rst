@@ -139,7 +139,12 @@ named.
     the bridge delays or edges, which only move the event times. The
     whole-loop benches now use gear, the configuration's method, which
     costs about a third more time a cycle (399 s against 292 s for the
-    34-cycle rerun).
+    34-cycle rerun). Trapezoidal integration damped with ``xmu=0.45`` passed
+    the rerun in 319 s, and a whole tracking bench at typical with it ran
+    its search, zero-delay and 1.3 ns runs past the point of the stop, at
+    588 s for a 58-cycle run against 670 to 706 s with gear. Its codes
+    after the fine steps began followed the gear run's within a code. It
+    is the next cut of the run time, once it has run every bench.
 
 4.10 A one-element slice cannot be indexed
     ``interp_settle`` holds a single code, so the trimmed vector of edge
