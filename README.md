@@ -20,7 +20,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 21f149f (`signoff run signoff/kitap.toml`, 8 cores). That run stopped short of a verdict on the tracking bench at slow_cold, whose zero-delay run began its fine steps at cycle 13 and was one cycle too short for its averaging window (design note 4.12). The scored tracking runs are now 60 cycles long, and they repeat the first 52 cycles of that run unchanged, so its tracking figures at typical stand. The tracking figures at slow_cold and fast_hot come from bench runs (`signoff sim signoff/kitap.toml tracking`) of the 52-cycle deck made with trapezoidal integration, before the whole-loop benches moved to gear (design note 4.9).
+All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 21f149f (`signoff run signoff/kitap.toml`, 8 cores). That run stopped short of a verdict on the tracking bench at slow_cold, whose zero-delay run began its fine steps at cycle 13 and was one cycle too short for its averaging window (design note 4.12). The scored tracking runs are now 60 cycles long, with the presets and averaging windows of that run, so its tracking figures at typical stand until the next CI run confirms them. The tracking figures at slow_cold and fast_hot come from bench runs (`signoff sim signoff/kitap.toml tracking`) of the 52-cycle deck made with trapezoidal integration, before the whole-loop benches moved to gear (design note 4.9).
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Rows 2 are the extracted array's, so they stay in `signoff/pending` until pi_arr
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-The whole loop with the segmented array costs 8.5 CPU seconds a 10 ns cycle with trapezoidal integration (bench run of acquire at typical) and about 12 with gear integration, which the whole-loop benches now use (CI run). In the CI run each acquire run took about 31 CPU minutes, each interpolator run about 12 and each tracking run about an hour, and the last tracking run started 27 minutes into the run, so the whole CI takes about 90 minutes on 8 cores. That is inside the 120-minute limit, but not by much, and would not fit a 2-core machine.
+The whole loop with the segmented array costs 8.5 CPU seconds a 10 ns cycle with trapezoidal integration (bench run of acquire at typical) and about 12 with gear integration, which the whole-loop benches now use (CI run). In the CI run each acquire run took about 33 CPU minutes, each interpolator run about 15 and each corner of the tracking bench about an hour, and the last tracking corner started 27 minutes into the run, so the whole CI is estimated at about 90 minutes on 8 cores. That is inside the 120-minute limit, but not by much, and would not fit a 2-core machine.
 
 ## Use
 
