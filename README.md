@@ -20,7 +20,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 21f149f (`signoff run signoff/kitap.toml`, 8 cores). That run stopped short of a verdict on the tracking bench at slow_cold, whose zero-delay run began its fine steps at cycle 13 and was one cycle too short for its averaging window (design note 4.12). The scored tracking runs are now 60 cycles long, with the presets and averaging windows of that run, and a CI run of commit ffa5659 with them gave the same tracking figures at typical and the slow_cold figures in the table. The tracking figures at fast_hot come from a bench run (`signoff sim signoff/kitap.toml tracking`) of the 52-cycle deck made with trapezoidal integration, before the whole-loop benches moved to gear (design note 4.9).
+All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 21f149f (`signoff run signoff/kitap.toml`, 8 cores). That run stopped short of a verdict on the tracking bench at slow_cold, whose zero-delay run began its fine steps at cycle 13 and was one cycle too short for its averaging window (design note 4.12). The scored tracking runs are now 60 cycles long, with the presets and averaging windows of that run, and the CI run of commit ffa5659 with them gave the same tracking figures at typical and the slow_cold and fast_hot figures in the table. That run ended SIGNOFF OPEN in 75 min 52 s of wall time and 348 CPU minutes on 8 cores.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ All figures are from schematic simulations, because no block is drawn yet. Unles
 | Whole loop locks (function rows) | 1 | 1 | 1 | 1 | CI run, acquire |
 | 2. Interpolator INL, 32 codes | 3 LSB | 1.79 | 4.83 (unmet) | 1.33 | CI run, interpolator |
 | 2. INL with mismatch, 5 samples | 3 LSB | 7.48 worst (2.99 to 7.48, unmet) | | | CI run, interpolator |
-| 3. Locked-phase error | 4 LSB | 0.66 | 3.35 | 1.28 | typical: both CI runs; slow_cold: CI run of ffa5659; fast_hot: bench run (see above) |
+| 3. Locked-phase error | 4 LSB | 0.66 | 3.35 | 1.47 | typical: both CI runs; slow_cold, fast_hot: CI run of ffa5659 |
 | 3. Start of a tracking run from its lock | 8 LSB | 3.88 | 6.94 | 4.72 | as above |
 | 4. Phase-offset sigma, 30 samples | 2 LSB | 1.52 | | | CI run, slicer_offset |
 | 5. Code wander at 20 dB SNR | 2 LSB | not built (model) | | | |
