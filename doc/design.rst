@@ -264,3 +264,45 @@ not in the table. The scored tracking runs have since grown to 60 cycles,
 about 6 CPU minutes more a corner. The next cuts are a damped trapezoidal
 integration (``xmu``), which passed the failing case of note 4.9 in 319 s
 against 399 s for gear (note 4.9), and runs sized to each row's definition.
+
+Integration method and tolerance, measured on one deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The typical tracking deck that ``signoff sim`` wrote was cut to its
+1.5 us pre-run and one 0.3 us run from code 43 at zero delay, and six
+copies with different options ran side by side on the 8-core machine
+(schematic). ngspice's own counts of the 0.3 us run (30 cycles):
+
+==========================================  ==========  ==========  ========
+Options                                     analysis s  accepted    rejected
+==========================================  ==========  ==========  ========
+gear, reltol 1e-3 (the benches now)         160.3       9709        2910
+trap, reltol 1e-3                           127.4       7618        1806
+trap, xmu 0.45, reltol 1e-3                 121.2       7552        1788
+trap, xmu 0.4, reltol 1e-3                  122.8       7500        1816
+gear, reltol 2e-3                           126.4       7879        2088
+trap, xmu 0.45, reltol 2e-3                 95.3        6181        1148
+==========================================  ==========  ==========  ========
+
+The whole loop therefore costs 5.3 CPU s a cycle with gear when six runs
+share the machine, against about 12 in the CI runs, where eight runs and
+the rest of the job shared it: CPU time itself grows with the load, so a
+machine with fewer cores would not need as many CPU minutes as these CI
+runs took. The pre-run of bias, quadgen and pi_input cost about 64 s of
+the 227 s that each gear run took in all.
+
+The code records of the six runs agree in their first four cycles and then
+part at the first reversals, by one or two cycles of the coarse steps, and
+all end between codes 38 and 40 near the lock of 40. A change of method or
+tolerance therefore moves the dither of each run, and only the averaged
+figures of whole runs can show whether it moves a row; that comparison has
+not been run. The gate lines of the pre-run settle with a time constant of
+about 0.27 us (ga_p 0.9400, 0.9353, 0.9337, 0.9330 and 0.9328 V at 0.3,
+0.6, 0.9, 1.2 and 1.5 us), so a pre-run shorter than about 1.2 us would
+leave more than a millivolt, about 1 LSB of crossing, on them.
+
+ngspice's ``stop when time > T`` halts a transient that ``resume`` then
+continues, which a short check deck showed; a tracking or acquire run can
+thus stop once its fine steps began and its 32 averaged cycles are in,
+which the plan's section 5 allows (48 to 64 cycles a tracking run). Not
+built yet.
