@@ -286,9 +286,8 @@ trap, xmu 0.45, reltol 2e-3                 95.3        6181        1148
 
 The whole loop therefore costs 5.3 CPU s a cycle with gear when six runs
 share the machine, against about 12 in the CI runs, where eight runs and
-the rest of the job shared it: CPU time itself grows with the load, so a
-machine with fewer cores would not need as many CPU minutes as these CI
-runs took. The pre-run of bias, quadgen and pi_input cost about 64 s of
+the rest of the job shared it: CPU time itself grows with the load. How
+many CPU minutes a machine with fewer cores needs has not been measured. The pre-run of bias, quadgen and pi_input cost about 64 s of
 the 227 s that each gear run took in all.
 
 The code records of the six runs agree in their first four cycles and then
@@ -298,8 +297,9 @@ tolerance therefore moves the dither of each run, and only the averaged
 figures of whole runs can show whether it moves a row; that comparison has
 not been run. The gate lines of the pre-run settle with a time constant of
 about 0.27 us (ga_p 0.9400, 0.9353, 0.9337, 0.9330 and 0.9328 V at 0.3,
-0.6, 0.9, 1.2 and 1.5 us), so a pre-run shorter than about 1.2 us would
-leave more than a millivolt, about 1 LSB of crossing, on them.
+0.6, 0.9, 1.2 and 1.5 us). Taking 1.5 us as settled, a pre-run of 0.9 us
+leaves about 0.9 mV on ga_p and one of 0.6 us about 2.5 mV, or about 26
+and 74 ps of crossing at the gate lines' 34 mV/ns (0.7 and 1.9 LSB).
 
 ngspice's ``stop when time > T`` halts a transient that ``resume`` then
 continues, which a short check deck showed; a tracking or acquire run can
