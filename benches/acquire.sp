@@ -23,9 +23,23 @@ KITAP acquire bench: whole loop locking from 96 codes or more away
 .control
 set noaskquit
 
-* pre-run to periodic steady state
+* vectors carried across reset must exist before the first analysis
 let first_code = -1
 let steps = 0
+let period = 10e-9
+let codes = vector(140)
+let edges = vector(140)
+let recorded = 0
+let fine_from = -1
+let wanted = 132
+let running = 1
+let value = 0
+let step = 0
+let last_time = 0
+let from = 0
+let look = 0
+
+* pre-run to periodic steady state
 alterparam start_code=$&start_default
 reset
 save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3
@@ -48,38 +62,81 @@ alterparam ic_gb_n=$&ic_gb_n
 alterparam pss=0
 reset
 
-* whole loop, 50 ns of settling then 112 cycles, enough for a lock at
-* cycle 80 to be followed by the 32 cycles that define the final code
+* Whole loop, 50 ns of settling and then until the code record holds the
+* 40 cycles after the fine steps began (scripts/measure.tcl): lock within
+* 8 cycles of that start and the 32 cycles that define the final code. The
+* run looks at the record every 10 cycles from cycle 40 and ends at 132
+* cycles at most, enough for fine steps from cycle 92.
+delete all
 save pi_clk code ph0
-tran 0.1n 1.18u
-rusage all
-
-* code in force at each rising pi_clk edge after release
-shell rm -f codes.txt
 * An edge within 0.1 ns of the release can still load the preset, so the
 * record starts after it.
 let from = release_time + 0.1e-9
+let look = release_time + 40 * period
+stop when time > $&look
+tran 0.1n 1.38u
+while running > 0
+  * an edge is looked for only where a whole cycle of the run is in
+  let last_time = time[length(time) - 1]
+  while recorded < wanted
+    if from + 9.5e-9 > last_time
+      break
+    end
+    let edge = -1
+    meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
+    if edge < 0
+      break
+    end
+    let sample = edge - 0.3e-9
+    meas tran value find v(code) at=$&sample
+    let codes[recorded] = value
+    let edges[recorded] = edge
+    if recorded > 0
+      let step = value - codes[recorded - 1]
+      let step = step - 256 * floor((step + 128) / 256)
+      if (fine_from < 0) and ((abs(step) < 1.5) or (abs(step) > 2.5))
+        let fine_from = recorded
+        if fine_from + 40 < wanted
+          let wanted = fine_from + 40
+        end
+      end
+    end
+    let recorded = recorded + 1
+    let from = edge + 1e-9
+  end
+  let running = 0
+  if (recorded < wanted) and (last_time < 1.38u - 1e-12)
+    let running = 1
+    let look = last_time + 10 * period
+    if (fine_from >= 0) and (recorded > 0)
+      let look = edges[recorded - 1] + (wanted - recorded) * period + 2e-9
+    end
+    if look < last_time + period / 2
+      let look = last_time + period
+    end
+    delete all
+    stop when time > $&look
+    resume
+  end
+end
+rusage all
+echo "acquire: $&recorded cycles recorded, fine steps from cycle $&fine_from"
+
+* code in force at each rising pi_clk edge after release
+shell rm -f codes.txt
 let cycle = 0
-while cycle < 112
-  let edge = -1
-  meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
-  if edge < 0
-    echo "acquire: no pi_clk edge after $&from s"
-    break
-  end
-  let sample = edge - 0.3e-9
-  meas tran value find v(code) at=$&sample
+while cycle < recorded
+  let value = codes[cycle]
   echo "$&cycle $&value" >> codes.txt
-  if cycle = 0
-    let first_code = value
-  end
-  if cycle = 20
-    let moved = first_code - value
-    let moved = moved - 256 * floor((moved + 128) / 256)
-    let steps = moved / 20 / 2
-  end
-  let from = edge + 1e-9
   let cycle = cycle + 1
+end
+if recorded > 0
+  let first_code = codes[0]
+end
+if recorded > 20
+  let moved = first_code - codes[20]
+  let moved = moved - 256 * floor((moved + 128) / 256)
+  let steps = moved / 20 / 2
 end
 
 * first ph0 edge after reset, and coarse steps per pi_clk edge

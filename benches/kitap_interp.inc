@@ -144,9 +144,10 @@ Cpi_clk  pi_clk   0        30f
 
 .endif
 
-* Trapezoidal integration runs a quarter faster than gear here, and it
-* converged in the whole loop at all three corners.
-.option method=trap
+* Plain trapezoidal integration with a relative tolerance of 1e-3 runs a
+* quarter faster than gear here. Damping by xmu = 0.45 moved the INL by
+* 0.2 LSB and a tolerance of 2e-3 by 0.4 LSB at typical (design note 4.13).
+.option method=trap reltol=1e-3
 
 .csparam vhalf={vdd/2}
 

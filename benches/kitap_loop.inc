@@ -13,6 +13,13 @@
 .include $ROOT/spice/kitap_interp.spice
 .include $ROOT/spice/kitap_core.spice
 
+* Whole-loop runs integrate trapezoidally, damped by xmu = 0.45. Plain
+* trapezoidal integration stopped one tracking run with a time step too
+* small (design note 4.9), and gear costs about a third more a cycle. The
+* relative tolerance stays at 1e-3: at 2e-3 the tracking error at
+* slow_cold moved by 0.75 LSB (design note 4.13).
+.option method=trap xmu=0.45 reltol=1e-3
+
 * ==============================================================================
 * Supplies and reference clock
 * ==============================================================================

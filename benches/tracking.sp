@@ -9,9 +9,8 @@ KITAP tracking bench: locked phase at four applied delays
 .param ic_tri0=0 ic_tri1=0 ic_tri2=0 ic_tri3=0
 .param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0
 
-* The search run starts from a code near the lock at typical. It reaches
-* its fine steps by cycle 28 from anywhere within 40 codes, and every scored
-* run is then preset 3 codes above its expected lock.
+* The search run starts from a code near the lock at typical, and every
+* scored run is then preset 3 codes above its expected lock.
 .param search_start=40
 .param preset_offset=3
 
@@ -27,16 +26,29 @@ KITAP tracking bench: locked phase at four applied delays
 set noaskquit
 shell rm -f tracking.txt
 let lsb = 39.0625e-12
+let period = 10e-9
 
 * vectors carried across reset must exist before the first analysis
 let preset = 0
 let delay_ps = 0
-let average_from = 0
-let average_to = 0
 let idd_ma = 0
 let zero_lock = 0
-let found = 0
-let codes = vector(60)
+let codes = vector(80)
+let edges = vector(80)
+let recorded = 0
+let fine_from = -1
+let wanted = 0
+let after_fine = 0
+let running = 0
+let look = 0
+let from = 0
+let last_time = 0
+let run_stop = 0
+let value = 0
+let previous = 0
+let step = 0
+let sum = 0
+let cycle = 0
 
 * ==============================================================================
 * Pre-run to periodic steady state
@@ -62,60 +74,108 @@ alterparam ic_gb_n=$&ic_gb_n
 alterparam pss=0
 
 * ==============================================================================
+* Runs sized to their windows
+* ==============================================================================
+
+* Every run below stops once the cycles its figures need are in. It first
+* stops 24 cycles after the release, finds the cycle whose change is not a
+* 2 LSB step (its fine steps' start, as scripts/measure.tcl defines it), and
+* then resumes to the edge of the last cycle it needs, or to its end.
+* The code record starts after the release, because an edge within 0.1 ns
+* of it can still load the preset.
+
+* ==============================================================================
 * Search run: this corner's lock at zero delay
 * ==============================================================================
 
+* It needs 12 cycles after its fine steps began and lasts at most 33 cycles,
+* and its lock is the mean of the last 8 of them.
 alterparam start_code=$&search_code
 alterparam delay=0
 reset
+delete all
 save pi_clk code
-tran 0.1n 0.38u
-
-* The fine steps must have begun before the last 4 cycles, whose mean is the
-* lock. Coarse steps change the code by exactly 2. An edge within 0.1 ns of
-* the release can still load the preset, so the record starts after it.
-let from = release_time + 0.1e-9
-let cycle = 0
-let previous = search_code
+let recorded = 0
 let fine_from = -1
-let sum = 0
-while cycle < 32
-  let edge = -1
-  meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
-  if edge < 0
-    echo "Error: search run has no pi_clk edge after $&from s"
-    quit 1
+let after_fine = 12
+let wanted = 33
+let from = release_time + 0.1e-9
+let look = release_time + 24 * period
+stop when time > $&look
+tran 0.1n 0.38u
+let running = 1
+while running > 0
+  * an edge is looked for only where a whole cycle of the run is in
+  let last_time = time[length(time) - 1]
+  while recorded < wanted
+    if from + 9.5e-9 > last_time
+      break
+    end
+    let edge = -1
+    meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
+    if edge < 0
+      break
+    end
+    let sample = edge - 0.3e-9
+    meas tran value find v(code) at=$&sample
+    let codes[recorded] = value
+    let edges[recorded] = edge
+    if recorded > 0
+      let step = value - codes[recorded - 1]
+      let step = step - 256 * floor((step + 128) / 256)
+      if (fine_from < 0) and ((abs(step) < 1.5) or (abs(step) > 2.5))
+        let fine_from = recorded
+        if fine_from + after_fine < wanted
+          let wanted = fine_from + after_fine
+        end
+      end
+    end
+    let recorded = recorded + 1
+    let from = edge + 1e-9
   end
-  let sample = edge - 0.3e-9
-  meas tran value find v(code) at=$&sample
-  let step = value - previous
-  let step = step - 256 * floor((step + 128) / 256)
-  if (fine_from < 0) and (cycle > 0) and ((abs(step) < 1.5) or (abs(step) > 2.5))
-    let fine_from = cycle
+  let running = 0
+  if (recorded < wanted) and (last_time < 0.38u - 1e-12)
+    let running = 1
+    let look = last_time + 10 * period
+    if (fine_from >= 0) and (recorded > 0)
+      let look = edges[recorded - 1] + (wanted - recorded) * period + 2e-9
+    end
+    if look < last_time + period / 2
+      let look = last_time + period
+    end
+    delete all
+    stop when time > $&look
+    resume
   end
-  if cycle = 28
-    let found = value
-  end
-  if cycle > 28
-    let step = value - found
-    let sum = sum + step - 256 * floor((step + 128) / 256)
-  end
-  let previous = value
-  let from = edge + 1e-9
-  let cycle = cycle + 1
 end
-if (fine_from < 0) or (fine_from > 28)
-  echo "Error: the search run was still in coarse steps at cycle 28"
+if fine_from < 0
+  echo "Error: the search run never left its 2 LSB steps"
   quit 1
 end
-let zero_lock = found + sum / 4
+if recorded < wanted
+  echo "Error: the search run holds $&recorded cycles, fewer than $&wanted"
+  quit 1
+end
+let sum = 0
+let cycle = wanted - 8
+while cycle < wanted
+  let step = codes[cycle] - codes[wanted - 1]
+  let sum = sum + step - 256 * floor((step + 128) / 256)
+  let cycle = cycle + 1
+end
+let zero_lock = codes[wanted - 1] + sum / 8
+let search_cycles = wanted
 echo "search_fine_start_cycle = $&fine_from"
+echo "search_cycles = $&search_cycles"
 echo "search_lock_code = $&zero_lock"
+rusage all
 
 * ==============================================================================
 * Scored runs
 * ==============================================================================
 
+* Each run averages the 32 cycles that begin 8 cycles after its fine steps
+* began, so it needs 40 cycles after that start. It lasts at most 65 cycles.
 foreach applied 0 1.3e-9 4.6e-9 8.1e-9
 
   let preset = zero_lock + $applied / lsb + offset
@@ -124,51 +184,94 @@ foreach applied 0 1.3e-9 4.6e-9 8.1e-9
   alterparam start_code=$&preset
   alterparam delay=$applied
   reset
-
-  * 50 ns of settling then 60 cycles, enough for fine steps from cycle 20
-  * and the 32 averaged cycles 8 cycles later
+  delete all
   save pi_clk code vdd#branch
-  tran 0.1n 0.66u
+  let delay_ps = $applied * 1e12
+  let recorded = 0
+  let fine_from = -1
+  let after_fine = 40
+  let wanted = 65
+  let from = release_time + 0.1e-9
+  let look = release_time + 24 * period
+  stop when time > $&look
+  tran 0.1n 0.70u
+  let running = 1
+  while running > 0
+    * an edge is looked for only where a whole cycle of the run is in
+    let last_time = time[length(time) - 1]
+    while recorded < wanted
+      if from + 9.5e-9 > last_time
+        break
+      end
+      let edge = -1
+      meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
+      if edge < 0
+        break
+      end
+      let sample = edge - 0.3e-9
+      meas tran value find v(code) at=$&sample
+      let codes[recorded] = value
+      let edges[recorded] = edge
+      if recorded > 0
+        let step = value - codes[recorded - 1]
+        let step = step - 256 * floor((step + 128) / 256)
+        if (fine_from < 0) and ((abs(step) < 1.5) or (abs(step) > 2.5))
+          let fine_from = recorded
+          if fine_from + after_fine < wanted
+            let wanted = fine_from + after_fine
+          end
+        end
+      end
+      let recorded = recorded + 1
+      let from = edge + 1e-9
+    end
+    let running = 0
+    if (recorded < wanted) and (last_time < 0.70u - 1e-12)
+      let running = 1
+      let look = last_time + 10 * period
+      if (fine_from >= 0) and (recorded > 0)
+        let look = edges[recorded - 1] + (wanted - recorded) * period + 2e-9
+      end
+      if look < last_time + period / 2
+        let look = last_time + period
+      end
+      delete all
+      stop when time > $&look
+      resume
+    end
+  end
   rusage all
 
-  let delay_ps = $applied * 1e12
-  let from = release_time + 0.1e-9
   let cycle = 0
-  while cycle < 60
-    let edge = -1
-    meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
-    if edge < 0
-      echo "Error: tracking run at $&delay_ps ps has no pi_clk edge after $&from s"
-      quit 1
-    end
-    let sample = edge - 0.3e-9
-    meas tran value find v(code) at=$&sample
-    let codes[cycle] = value
+  while cycle < recorded
+    let value = codes[cycle]
     echo "$&delay_ps $&preset $&cycle $&value" >> tracking.txt
-    if cycle = 20
-      let average_from = edge
-    end
-    if cycle = 51
-      let average_to = edge
-    end
-    let from = edge + 1e-9
     let cycle = cycle + 1
   end
+  if recorded < wanted
+    echo "Error: tracking run at $&delay_ps ps holds $&recorded cycles, fewer than $&wanted"
+    quit 1
+  end
+  echo "tracking run at $&delay_ps ps: $&recorded cycles, fine steps from cycle $&fine_from"
 
-  * supply current over cycles 20 to 51, and the lock that places the next
-  * presets from cycles 36 to 51
+  * supply current over the averaged cycles, and the lock that places the
+  * next presets
   if $applied = 0
+    let first = fine_from + 8
+    let last = fine_from + 39
+    let average_from = edges[first]
+    let average_to = edges[last]
     meas tran supply avg vdd#branch from=$&average_from to=$&average_to
     let idd_ma = -supply * 1e3
     echo "idd_ma = $&idd_ma"
     let sum = 0
-    let cycle = 36
-    while cycle < 52
-      let step = codes[cycle] - codes[51]
+    let cycle = first
+    while cycle <= last
+      let step = codes[cycle] - codes[last]
       let sum = sum + step - 256 * floor((step + 128) / 256)
       let cycle = cycle + 1
     end
-    let zero_lock = codes[51] + sum / 16
+    let zero_lock = codes[last] + sum / 32
   end
 
 end
