@@ -213,14 +213,21 @@ side and starts at a rising zero crossing, clk200 enters through 50 Ohm with
 50 ps edges, and the logic's line drivers are d_cosim bridges on ``vddd`` with
 100 ps edges, 2 ns after ``pi_clk``.
 
-The acquire bench starts 110 codes above the lock at typical and runs 112
-cycles after the release, so a lock by cycle 80 is followed by the 32 cycles
-that define the final code. The tracking bench first runs a 32-cycle search
-from code 40, whose last 4 cycles give the corner's lock at zero delay. Each
-scored run is then preset 3 codes above its expected lock and runs 60
-cycles. Its 32-cycle average begins 8 cycles after its fine steps began, the
-first cycle whose change is not a 2 LSB step, and a run whose fine steps
-began after cycle 20 fails. The interpolator benches share
+The acquire and tracking runs are sized to their windows. A run stops at
+set times, finds in its code record the cycle whose change is first not a
+2 LSB step (the start of the fine steps, as ``scripts/measure.tcl`` defines
+it) and resumes only as far as its figures need (ngspice's ``stop when``
+and ``resume``). The acquire bench starts 110 codes above the lock at
+typical, looks at its record every 10 cycles from cycle 40, and runs to 40
+cycles after its fine steps began, 132 cycles at most: a lock within 8
+cycles of that start and the 32 cycles that define the final code. The
+tracking bench first runs a search from code 40 at zero delay, which ends
+12 cycles after its fine steps began, 33 cycles at most, and whose last 8
+cycles give the corner's lock. Each scored run is then preset 3 codes
+above its expected lock and ends 40 cycles after its fine steps began, 65
+cycles at most. Its 32-cycle average begins 8 cycles after that start, and
+the zero-delay run's average places the presets of the delayed runs and
+gives the supply current. The interpolator benches share
 ``benches/kitap_interp.inc``, which drives the array through ``kitap_ctrl``
 with load held high, so every code reaches the array 2 ns after a ``pi_clk``
 edge as in the loop. Each code is held 2 cycles, and its edge is the last
@@ -231,8 +238,35 @@ one before the next code.
 
 The cost of a run follows its MOS count, because ngspice spends nearly all
 its time loading device equations. The segmented array cut the array from
-832 to 391 MOS and the interpolator bench from about 986 to 545. The next
-table gives the rates that were measured.
+832 to 391 MOS and the interpolator bench from about 986 to 545. The whole
+CI run is held to 200 CPU minutes and 45 minutes of wall time on 8 cores, so
+that a machine with 2 cores stays inside CI's 120 minutes. The CI run of
+3b6628f (``.ci/run`` on a clean clone, 8 cores, schematic) took 24 min 15 s
+of wall time and 119.5 CPU minutes (the ``times`` line: 119 min 15.6 s of
+user and 16.0 s of system time for the children). Its benches took the
+following times, ngspice's own elapsed time of each run, which is one
+thread:
+
+================  =====  ================  ============  ==================
+Bench             Runs   CPU minutes       Plan budget   Simulated cycles a
+                         (all runs)        (CPU min)     run
+================  =====  ================  ============  ==================
+tracking          3      50.9              90            pre-run, search of
+                                                         25 to 34, four of
+                                                         53 to 56
+acquire           3      22.7              50            pre-run and 104 to
+                                                         115
+interpolator      8      40.3              30            pre-run and 77
+================  =====  ================  ============  ==================
+
+The slicer_offset and startup runs print no time; each slicer_offset sample
+took about 10 s from its deck to its log, and the 30 samples ran within
+2 min 37 s of wall time on the 8 cores. The tracking bench,
+17 minutes a corner, is the longest path. The interpolator bench is 10
+CPU minutes over its share of the plan, and the whole run 80 CPU minutes
+inside the budget. In the tracking runs at typical the scored runs took
+3.7 to 4.3 CPU s a 10 ns cycle of the whole loop, and the pre-run and
+search together 161 s.
 
 ==========================================  ===============  ================
 Run                                         CPU s a cycle    Run
@@ -240,69 +274,63 @@ Run                                         CPU s a cycle    Run
 whole loop, first array, trapezoidal        15               earlier CI run
 whole loop, segmented array, trapezoidal    8.5              bench run
 whole loop, segmented array, gear           about 12         CI run of 21f149f
+whole loop, segmented array, trapezoidal    3.7 to 4.3       CI run of 3b6628f
+with xmu 0.45
 interpolator bench, segmented array, trap   7.3              bench run
 ==========================================  ===============  ================
 
-The whole-loop benches use gear integration, because a trapezoidal tracking
-run stopped on a time step too small (design note 4.9). Gear costs more than
-the third that a rerun of the failing case showed, and it made the tracking
-bench, three runs of a search and four scored runs, the longest path of the
-CI run. The per-bench CPU minutes of that run are given in the next table.
+The CI run of ffa5659, before the cuts below, took 75 min 52 s and 348 CPU
+minutes. Two cuts brought it to the figures above:
 
-================  =====  ===================  ================================
-Bench             Runs   CPU minutes a run    Note
-================  =====  ===================  ================================
-acquire           3      about 33             pre-run and 118 cycles
-interpolator      8      about 15             3 corners and 5 samples
-tracking          3      about 58             search and four 52-cycle runs
-================  =====  ===================  ================================
+* Runs sized to their windows (section 3). A tracking corner now simulates
+  243 to 256 whole-loop cycles in place of 302, and an acquisition 104 to
+  115 in place of 118.
+* Damped trapezoidal integration (``xmu=0.45``) of the whole loop at a
+  relative tolerance of 1e-3, in place of gear (design notes 4.9 and 4.13).
 
-These are ngspice's own times in the CI run of 21f149f, on 8 cores that
-were shared with up to three other simulations for its first 40 minutes,
-so they run high. The slicer_offset and startup runs print no time and are
-not in the table. The scored tracking runs have since grown to 60 cycles,
-about 6 CPU minutes more a corner. The next cuts are a damped trapezoidal
-integration (``xmu``), which passed the failing case of note 4.9 in 319 s
-against 399 s for gear (note 4.9), and runs sized to each row's definition.
+The rates of the CI runs also depend on how many simulations share the
+machine: in the CI run of 21f149f eight ran for its first 40 minutes, and
+CPU time itself grows with the load. How many CPU minutes a machine with
+fewer cores needs has not been measured.
 
-Integration method and tolerance, measured on one deck
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Against the CI run of ffa5659 the tracking error moved by -0.08, -0.06 and
+-0.13 LSB at typical, slow_cold and fast_hot, the supply current by
+0.001 mA, and lock_cycles by none; the interpolator, slicer and start-up
+figures are equal. The start distances of the tracking runs moved by
+-0.19, -1.10 and -0.13 LSB, because the presets of the delayed runs now
+come from the zero-delay run's 32-cycle window rather than its cycles 36
+to 51, and the search run's lock from 8 cycles in place of 4.
 
-The typical tracking deck that ``signoff sim`` wrote was cut to its
-1.5 us pre-run and one 0.3 us run from code 43 at zero delay, and six
-copies with different options ran side by side on the 8-core machine
+Cuts tried and not taken
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+A relative tolerance of 2e-3 would save another quarter, but it moved the
+slow_cold tracking error by 0.75 LSB and the interpolator's INL by 0.4 LSB
+at typical (design note 4.13). One cycle a code in the interpolator bench
+would save about 40 % of its main run, but it moved the INL at slow_cold
+from 4.61 to 6.27 LSB (note 4.13), because the bench then reads the sign
+swaps' decaying residue (note 6.1). A shorter pre-run was not taken: the
+gate lines of the pre-run settle with a time constant of about 0.27 us
+(ga_p 0.9400, 0.9353, 0.9337, 0.9330 and 0.9328 V at 0.3, 0.6, 0.9, 1.2
+and 1.5 us), so taking 1.5 us as settled, a pre-run of 0.9 us leaves about
+0.9 mV on ga_p and one of 0.6 us about 2.5 mV, or about 26 and 74 ps of
+crossing at the gate lines' 34 mV/ns (0.7 and 1.9 LSB).
+
+The options were first compared on the typical tracking deck that
+``signoff sim`` wrote, cut to its 1.5 us pre-run and one 0.3 us run from
+code 43 at zero delay, six copies side by side on the 8-core machine
 (schematic). ngspice's own counts of the 0.3 us run (30 cycles):
 
 ==========================================  ==========  ==========  ========
 Options                                     analysis s  accepted    rejected
 ==========================================  ==========  ==========  ========
-gear, reltol 1e-3 (the benches now)         160.3       9709        2910
+gear, reltol 1e-3                           160.3       9709        2910
 trap, reltol 1e-3                           127.4       7618        1806
-trap, xmu 0.45, reltol 1e-3                 121.2       7552        1788
+trap, xmu 0.45, reltol 1e-3 (the loop now)  121.2       7552        1788
 trap, xmu 0.4, reltol 1e-3                  122.8       7500        1816
 gear, reltol 2e-3                           126.4       7879        2088
 trap, xmu 0.45, reltol 2e-3                 95.3        6181        1148
 ==========================================  ==========  ==========  ========
 
-The whole loop therefore costs 5.3 CPU s a cycle with gear when six runs
-share the machine, against about 12 in the CI runs, where eight runs and
-the rest of the job shared it: CPU time itself grows with the load. How
-many CPU minutes a machine with fewer cores needs has not been measured. The pre-run of bias, quadgen and pi_input cost about 64 s of
-the 227 s that each gear run took in all.
-
-The code records of the six runs agree in their first four cycles and then
-part at the first reversals, by one or two cycles of the coarse steps, and
-all end between codes 38 and 40 near the lock of 40. A change of method or
-tolerance therefore moves the dither of each run, and only the averaged
-figures of whole runs can show whether it moves a row; that comparison has
-not been run. The gate lines of the pre-run settle with a time constant of
-about 0.27 us (ga_p 0.9400, 0.9353, 0.9337, 0.9330 and 0.9328 V at 0.3,
-0.6, 0.9, 1.2 and 1.5 us). Taking 1.5 us as settled, a pre-run of 0.9 us
-leaves about 0.9 mV on ga_p and one of 0.6 us about 2.5 mV, or about 26
-and 74 ps of crossing at the gate lines' 34 mV/ns (0.7 and 1.9 LSB).
-
-ngspice's ``stop when time > T`` halts a transient that ``resume`` then
-continues, which a short check deck showed; a tracking or acquire run can
-thus stop once its fine steps began and its 32 averaged cycles are in,
-which the plan's section 5 allows (48 to 64 cycles a tracking run). Not
-built yet.
+The pre-run of bias, quadgen and pi_input cost about 64 s of the 227 s
+that each of these gear runs took in all.

@@ -137,14 +137,15 @@ named.
     trouble node named. The stop repeated exactly in a rerun of that run
     alone. Gear integration passed the same point, as did small changes of
     the bridge delays or edges, which only move the event times. The
-    whole-loop benches now use gear, the configuration's method, which
+    whole-loop benches then used gear, the configuration's method, which
     costs about a third more time a cycle (399 s against 292 s for the
     34-cycle rerun). Trapezoidal integration damped with ``xmu=0.45`` passed
     the rerun in 319 s, and a whole tracking bench at typical with it ran
     its search, zero-delay and 1.3 ns runs past the point of the stop, at
     588 s for a 58-cycle run against 670 to 706 s with gear. Its codes
-    after the fine steps began followed the gear run's within a code. It
-    is the next cut of the run time, once it has run every bench.
+    after the fine steps began followed the gear run's within a code. The
+    whole-loop benches now use it, at a relative tolerance of 1e-3
+    (note 4.13).
 
 4.10 A one-element slice cannot be indexed
     ``interp_settle`` holds a single code, so the trimmed vector of edge
@@ -163,6 +164,42 @@ named.
     its averaging window did not fit and the figures script failed (CI run
     of 21f149f). The scored runs are now 60 cycles long, enough for fine
     steps from cycle 20. The first 52 cycles and the presets are unchanged.
+
+4.13 A looser tolerance moved the slow_cold tracking error
+    The first cut of the run time took the whole loop to damped
+    trapezoidal integration (``xmu=0.45``) with a relative tolerance of
+    2e-3, which costs about 40 % less a cycle than gear at 1e-3. The
+    tracking figures at typical and fast_hot moved by 0 and 0.16 LSB, and
+    the acquisitions by at most one cycle, but the tracking error at
+    slow_cold fell from 3.42 to 2.67 LSB, because the zero-delay lock moved
+    by 1.1 codes. Bench runs of the search, zero-delay and 4.6 ns runs at
+    slow_cold (schematic, the 60-cycle deck's replacement that stops 40
+    cycles after the fine steps began) gave the following worst errors:
+
+    ================================  ==========  =============
+    Integration                       zero code   error, LSB
+    ================================  ==========  =============
+    gear, reltol 5e-4                 25.78       3.39
+    gear, reltol 1e-3                 25.50       3.42
+    gear, reltol 2e-3                 25.50       3.10
+    trap, reltol 1e-3                 25.06       2.82
+    trap, xmu 0.45, reltol 1e-3       25.69       3.29
+    trap, xmu 0.45, reltol 2e-3       24.38       2.67
+    ================================  ==========  =============
+
+    The two gear rows at 1e-3 and 2e-3 are whole tracking benches, with
+    four scored runs. At slow_cold the lock of the loop therefore moves by
+    up to a code with the integration error, about 40 ps of the slicer's
+    decision against ``pi_clk``. The whole loop now runs damped
+    trapezoids at 1e-3, within 0.1 LSB of gear at 5e-4 there. The
+    interpolator bench shows the same sensitivity (note 6.1): its INL read
+    1.79 and 4.83 LSB at typical and slow_cold with plain trapezoids at
+    1e-3, 1.57 and 4.60 with ``xmu=0.45``, 1.97 and 4.61 with ``xmu=0.45``
+    at 2e-3, and 1.79 and 4.39 with plain trapezoids at 5e-4. It keeps
+    plain trapezoids at 1e-3, the setting of its earlier figures. Holding
+    each code for one cycle in place of two moved its INL from 1.97 to
+    2.20 LSB at typical and from 4.61 to 6.27 LSB at slow_cold (``xmu=0.45``
+    at 2e-3), so the codes stay at two cycles each.
 
 5. Loop
 ================================================================================

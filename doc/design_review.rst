@@ -35,8 +35,8 @@ that made them.
      - ph0 slave, ph1 master complement, ph2 slave complement, ph3 master;
        the sign chain is written once (design, section 1.2)
      - ``interpolator`` prints ``step8_ps`` (aim 312 +- 40 ps): 335.9 ps at
-       typical, 310.3 ps at slow_cold and 357.3 ps at fast_hot (CI run of
-       21f149f, segmented array).
+       typical, 310.3 ps at slow_cold and 357.3 ps at fast_hot (CI runs of
+       21f149f and 3b6628f, segmented array).
        ``slicer_offset`` prints ``dec_late_100ps``: 1 at the three corners without mismatch, and 0 in 1 of the 30 mismatch samples at typical (bench run)
    * - R3
      - Divider latches start in any state, so lock is at c0 or c0 + 128
@@ -45,7 +45,8 @@ that made them.
      - ``acquire`` prints ``first_ph0_edge_ns`` and ``final_code`` at each
        corner: first ph0 edge at 5.18, 5.27 and 5.13 ns and lock at codes
        40.5, 26.5 and 46.5 at typical, slow_cold and fast_hot (CI run of
-       21f149f, segmented array). slow_cold lies 14 codes from typical, a
+       21f149f, segmented array; 40.53, 26.56 and 46.5 in the CI run of
+       3b6628f). slow_cold lies 14 codes from typical, a
        listed miss of the 8-code aim
    * - R4
      - 48-cycle tracking runs averaged while the 2 LSB gear still settled
@@ -58,7 +59,10 @@ that made them.
        tracking-7). The Icarus bench of ``kitap_ctrl`` runs a tone model at
        8 lock positions with presets of -8 to +8: fine steps begin by cycle
        12 within 1 LSB of the tone, and the 32-cycle mean lies within
-       0.45 LSB (passes). The real-number model runs wait for the model
+       0.45 LSB (passes). Each whole-loop tracking run now ends 40 cycles
+       after its fine steps began, which was at cycles 9 to 12 at all three
+       corners (CI run of 3b6628f). The real-number model runs wait for the
+       model
    * - R5
      - The cosim wrapper had no clock input, so the integrator never stepped
      - Blocks rows 1, 3 and 7
@@ -101,11 +105,14 @@ that made them.
        the rate is measured
      - First array: about 15 CPU seconds a cycle of the whole loop, and 105
        minutes of wall time and 446 CPU minutes for its CI run on 8 cores.
-       Segmented array: 8.5 CPU seconds a cycle with trapezoidal integration
-       (bench run) and about 12 with gear (CI run of 21f149f). The tracking
-       bench, about an hour a corner with gear, is still the longest path.
-       This misses the 30-minute aim and would miss the 120-minute limit on
-       2 cores
+       Segmented array with gear: about 12 (CI run of 21f149f), and 76 min
+       and 348 CPU minutes for the CI run of ffa5659. With runs sized to
+       their windows and damped trapezoidal integration: 3.7 to 4.3 CPU
+       seconds a cycle, and 24 min 15 s and 119.5 CPU minutes for the CI
+       run of 3b6628f (design, section 3.1, with each bench's share). That
+       is inside the budget of 200 CPU and 45 wall minutes but misses the
+       30-minute aim; the tracking bench, 17 minutes a corner, is the
+       longest path
    * - R10
      - The INL split added to 1.8 LSB, and duty error moves ph1 and ph3 by
        its whole size
@@ -186,10 +193,11 @@ are not made.
      - CI time
      - The estimate is restated, runs are cut to what each row needs, and
        CI is held to a CPU budget
-     - Whole loop on the schematic array: 8.5 CPU seconds a cycle with
-       trapezoidal integration (bench run of acquire at typical) and
-       about 12 with gear (CI run of 21f149f). With the extracted array: not
-       run
+     - Whole loop on the schematic array: 3.7 to 4.3 CPU seconds a cycle
+       with damped trapezoidal integration, and per-bench CPU minutes of
+       50.9 (tracking), 22.7 (acquire) and 40.3 (interpolator, 10 over its
+       share) in a CI run of 119.5 CPU minutes (CI run of 3b6628f). With the
+       extracted array: not run
    * - R12
      - A segment merged by summed width simulates a different rhigh, about
        0.8 LSB of DNL at each coarse step

@@ -20,19 +20,19 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 21f149f (`signoff run signoff/kitap.toml`, 8 cores). That run stopped short of a verdict on the tracking bench at slow_cold, whose zero-delay run began its fine steps at cycle 13 and was one cycle too short for its averaging window (design note 4.12). The scored tracking runs are now 60 cycles long, with the presets and averaging windows of that run, and the CI run of commit ffa5659 with them gave the same tracking figures at typical and the slow_cold and fast_hot figures in the table. That run ended SIGNOFF OPEN in 75 min 52 s of wall time and 348 CPU minutes on 8 cores.
+All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 3b6628f (`signoff run signoff/kitap.toml`, 8 cores). That run ended SIGNOFF OPEN in 24 min 15 s of wall time and 119.5 CPU minutes, with all 39 Tcl tests passing.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| 1. Lock from 96 or more codes away | 120 cycles | 64 (from 109.5) | 70 (from 123.5) | 60 (from 103.5) | CI run, acquire |
+| 1. Lock from 96 or more codes away | 120 cycles | 64 (from 109.5) | 70 (from 123.4) | 60 (from 103.5) | CI run, acquire |
 | Whole loop locks (function rows) | 1 | 1 | 1 | 1 | CI run, acquire |
 | 2. Interpolator INL, 32 codes | 3 LSB | 1.79 | 4.83 (unmet) | 1.33 | CI run, interpolator |
 | 2. INL with mismatch, 5 samples | 3 LSB | 7.48 worst (2.99 to 7.48, unmet) | | | CI run, interpolator |
-| 3. Locked-phase error | 4 LSB | 0.66 | 3.35 | 1.47 | typical: both CI runs; slow_cold, fast_hot: CI run of ffa5659 |
-| 3. Start of a tracking run from its lock | 8 LSB | 3.88 | 6.94 | 4.72 | as above |
+| 3. Locked-phase error | 4 LSB | 0.58 | 3.29 | 1.34 | CI run, tracking |
+| 3. Start of a tracking run from its lock | 8 LSB | 3.69 | 5.84 | 4.59 | CI run, tracking |
 | 4. Phase-offset sigma, 30 samples | 2 LSB | 1.52 | | | CI run, slicer_offset |
 | 5. Code wander at 20 dB SNR | 2 LSB | not built (model) | | | |
-| 6. Analog supply current in lock | 1.2 mA | 0.653 | | | CI run, tracking |
+| 6. Analog supply current in lock | 1.2 mA | 0.654 | | | CI run, tracking |
 | 7. Model against transistors | 2 LSB | not built (model) | | | |
 | Bias start-up | 200 ns | 47.3 | 63.2 | 37.5 | CI run, startup |
 
@@ -40,7 +40,7 @@ Rows 2 are the extracted array's, so they stay in `signoff/pending` until pi_arr
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-The whole loop with the segmented array costs 8.5 CPU seconds a 10 ns cycle with trapezoidal integration (bench run of acquire at typical) and about 12 with gear integration, which the whole-loop benches now use (CI run). In the CI run each acquire run took about 33 CPU minutes, each interpolator run about 15 and each corner of the tracking bench about an hour, and the last tracking corner started 27 minutes into the run, so the whole CI is estimated at about 90 minutes on 8 cores. That is inside the 120-minute limit, but not by much, and would not fit a 2-core machine.
+The whole loop with the segmented array costs 3.7 to 4.3 CPU seconds a 10 ns cycle with damped trapezoidal integration (CI run). Each acquire and tracking run stops once the cycles that its figures need are in. In the CI run the three tracking corners took 50.9 CPU minutes, the three acquisitions 22.7 and the eight interpolator runs 40.3; the tracking bench, 17 minutes a corner, is the longest path. The whole CI is held to 200 CPU minutes and 45 minutes of wall time on 8 cores, so that it fits CI's 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured (`doc/design.rst`, section 3.1).
 
 ## Use
 
