@@ -45,7 +45,6 @@ let from = 0
 let last_time = 0
 let run_stop = 0
 let value = 0
-let previous = 0
 let step = 0
 let sum = 0
 let cycle = 0
@@ -74,127 +73,50 @@ alterparam ic_gb_n=$&ic_gb_n
 alterparam pss=0
 
 * ==============================================================================
-* Runs sized to their windows
+* Search run and scored runs
 * ==============================================================================
 
-* Every run below stops once the cycles its figures need are in. It first
-* stops 24 cycles after the release, finds the cycle whose change is not a
-* 2 LSB step (its fine steps' start, as scripts/measure.tcl defines it), and
-* then resumes to the edge of the last cycle it needs, or to its end.
-* The code record starts after the release, because an edge within 0.1 ns
-* of it can still load the preset.
+* The search run, marked by an applied delay of -1, runs at zero delay from
+* search_code and gives this corner's lock from its last 8 cycles. It needs
+* 12 cycles after its fine steps began and lasts at most 33 cycles. Each
+* scored run is then preset 3 codes above its expected lock and averages
+* the 32 cycles that begin 8 cycles after its fine steps began, so it needs
+* 40 cycles after that start. It lasts at most 65 cycles.
+*
+* Every run stops once the cycles its figures need are in. It first stops
+* 24 cycles after the release, finds the cycle whose change is not a 2 LSB
+* step (its fine steps' start, as scripts/measure.tcl defines it), and then
+* resumes to the edge of the last cycle it needs, or to its end. The code
+* record starts after the release, because an edge within 0.1 ns of it can
+* still load the preset.
+foreach applied -1 0 1.3e-9 4.6e-9 8.1e-9
 
-* ==============================================================================
-* Search run: this corner's lock at zero delay
-* ==============================================================================
-
-* It needs 12 cycles after its fine steps began and lasts at most 33 cycles,
-* and its lock is the mean of the last 8 of them.
-alterparam start_code=$&search_code
-alterparam delay=0
-reset
-delete all
-save pi_clk code
-let recorded = 0
-let fine_from = -1
-let after_fine = 12
-let wanted = 33
-let from = release_time + 0.1e-9
-let look = release_time + 24 * period
-stop when time > $&look
-tran 0.1n 0.38u
-let running = 1
-while running > 0
-  * an edge is looked for only where a whole cycle of the run is in
-  let last_time = time[length(time) - 1]
-  while recorded < wanted
-    if from + 9.5e-9 > last_time
-      break
-    end
-    let edge = -1
-    meas tran edge when v(pi_clk)=vhalf rise=1 from=$&from
-    if edge < 0
-      break
-    end
-    let sample = edge - 0.3e-9
-    meas tran value find v(code) at=$&sample
-    let codes[recorded] = value
-    let edges[recorded] = edge
-    if recorded > 0
-      let step = value - codes[recorded - 1]
-      let step = step - 256 * floor((step + 128) / 256)
-      if (fine_from < 0) and ((abs(step) < 1.5) or (abs(step) > 2.5))
-        let fine_from = recorded
-        if fine_from + after_fine < wanted
-          let wanted = fine_from + after_fine
-        end
-      end
-    end
-    let recorded = recorded + 1
-    let from = edge + 1e-9
+  if $applied < 0
+    let preset = search_code
+    let after_fine = 12
+    let wanted = 33
+    let run_stop = 0.38u
+    alterparam delay=0
+  else
+    let preset = zero_lock + $applied / lsb + offset
+    let preset = floor(preset + 0.5)
+    let preset = preset - 256 * floor(preset / 256)
+    let after_fine = 40
+    let wanted = 65
+    let run_stop = 0.70u
+    alterparam delay=$applied
   end
-  let running = 0
-  if (recorded < wanted) and (last_time < 0.38u - 1e-12)
-    let running = 1
-    let look = last_time + 10 * period
-    if (fine_from >= 0) and (recorded > 0)
-      let look = edges[recorded - 1] + (wanted - recorded) * period + 2e-9
-    end
-    if look < last_time + period / 2
-      let look = last_time + period
-    end
-    delete all
-    stop when time > $&look
-    resume
-  end
-end
-if fine_from < 0
-  echo "Error: the search run never left its 2 LSB steps"
-  quit 1
-end
-if recorded < wanted
-  echo "Error: the search run holds $&recorded cycles, fewer than $&wanted"
-  quit 1
-end
-let sum = 0
-let cycle = wanted - 8
-while cycle < wanted
-  let step = codes[cycle] - codes[wanted - 1]
-  let sum = sum + step - 256 * floor((step + 128) / 256)
-  let cycle = cycle + 1
-end
-let zero_lock = codes[wanted - 1] + sum / 8
-let search_cycles = wanted
-echo "search_fine_start_cycle = $&fine_from"
-echo "search_cycles = $&search_cycles"
-echo "search_lock_code = $&zero_lock"
-rusage all
-
-* ==============================================================================
-* Scored runs
-* ==============================================================================
-
-* Each run averages the 32 cycles that begin 8 cycles after its fine steps
-* began, so it needs 40 cycles after that start. It lasts at most 65 cycles.
-foreach applied 0 1.3e-9 4.6e-9 8.1e-9
-
-  let preset = zero_lock + $applied / lsb + offset
-  let preset = floor(preset + 0.5)
-  let preset = preset - 256 * floor(preset / 256)
   alterparam start_code=$&preset
-  alterparam delay=$applied
   reset
   delete all
   save pi_clk code vdd#branch
   let delay_ps = $applied * 1e12
   let recorded = 0
   let fine_from = -1
-  let after_fine = 40
-  let wanted = 65
   let from = release_time + 0.1e-9
   let look = release_time + 24 * period
   stop when time > $&look
-  tran 0.1n 0.70u
+  tran 0.1n $&run_stop
   let running = 1
   while running > 0
     * an edge is looked for only where a whole cycle of the run is in
@@ -226,7 +148,7 @@ foreach applied 0 1.3e-9 4.6e-9 8.1e-9
       let from = edge + 1e-9
     end
     let running = 0
-    if (recorded < wanted) and (last_time < 0.70u - 1e-12)
+    if (recorded < wanted) and (last_time < run_stop - 1e-12)
       let running = 1
       let look = last_time + 10 * period
       if (fine_from >= 0) and (recorded > 0)
@@ -242,17 +164,43 @@ foreach applied 0 1.3e-9 4.6e-9 8.1e-9
   end
   rusage all
 
-  let cycle = 0
-  while cycle < recorded
-    let value = codes[cycle]
-    echo "$&delay_ps $&preset $&cycle $&value" >> tracking.txt
-    let cycle = cycle + 1
+  if $applied < 0
+    if fine_from < 0
+      echo "Error: the search run never left its 2 LSB steps"
+      quit 1
+    end
+    if recorded < wanted
+      echo "Error: the search run holds $&recorded cycles, fewer than $&wanted"
+      quit 1
+    end
+    let sum = 0
+    let cycle = wanted - 8
+    while cycle < wanted
+      let step = codes[cycle] - codes[wanted - 1]
+      let sum = sum + step - 256 * floor((step + 128) / 256)
+      let cycle = cycle + 1
+    end
+    let zero_lock = codes[wanted - 1] + sum / 8
+    echo "search_fine_start_cycle = $&fine_from"
+    echo "search_cycles = $&recorded"
+    echo "search_lock_code = $&zero_lock"
+  else
+    let cycle = 0
+    while cycle < recorded
+      let value = codes[cycle]
+      echo "$&delay_ps $&preset $&cycle $&value" >> tracking.txt
+      let cycle = cycle + 1
+    end
+    if fine_from < 0
+      echo "Error: tracking run at $&delay_ps ps never left its 2 LSB steps"
+      quit 1
+    end
+    if recorded < wanted
+      echo "Error: tracking run at $&delay_ps ps holds $&recorded cycles, fewer than $&wanted"
+      quit 1
+    end
+    echo "tracking run at $&delay_ps ps: $&recorded cycles, fine steps from cycle $&fine_from"
   end
-  if recorded < wanted
-    echo "Error: tracking run at $&delay_ps ps holds $&recorded cycles, fewer than $&wanted"
-    quit 1
-  end
-  echo "tracking run at $&delay_ps ps: $&recorded cycles, fine steps from cycle $&fine_from"
 
   * supply current over the averaged cycles, and the lock that places the
   * next presets
