@@ -201,6 +201,17 @@ named.
     2.20 LSB at typical and from 4.61 to 6.27 LSB at slow_cold (``xmu=0.45``
     at 2e-3), so the codes stay at two cycles each.
 
+4.14 A shared control script lost the paused run
+    The acquire and tracking decks each hold the loop that records the code
+    at each ``pi_clk`` edge, stops the transient and resumes it. A control
+    file called by name from ngspice's ``sourcepath`` would have held it
+    once, but ngspice reads such a file as a new circuit ("losing old state
+    for circuit"), so the paused transient cannot resume after it
+    (check deck, ngspice 45), and ``codeblock`` is not built into this
+    ngspice. The loop therefore stays in each deck: once in the tracking
+    deck, whose search run is the first pass of its loop over delays, and
+    once in the acquire deck.
+
 5. Loop
 ================================================================================
 
