@@ -58,7 +58,12 @@ Bfine7   fine_select7   0  v={vddd}*u(v(fine) - 7.5)
 Xarray   vdd 0 ga_p ga_n gb_p gb_n coarse_select0 coarse_select1 coarse_select2
 +        coarse_select3 coarse_select4 coarse_select5 coarse_select6
 +        fine_select0 fine_select1 fine_select2 fine_select3 fine_select4
-+        fine_select5 fine_select6 fine_select7 vbn out_p out_n kitap_pi_array
++        fine_select5 fine_select6 fine_select7 neg_a neg_b vbn out_p out_n
++        kitap_pi_array
+
+* both channels straight
+Vneg_a   neg_a    0        0
+Vneg_b   neg_b    0        0
 
 * The first pass leaves the summing lines on the array's own loads. The
 * weighing passes hold both at that level, so the differential current
@@ -88,6 +93,24 @@ let level = (v(out_p) + v(out_n))/2
 let level_mv = level*1000
 echo "output_level_mv = $&level_mv"
 alterparam vout=$&level
+
+* output pole, from the differential response to the in-phase gate lines on
+* the array's own loads
+alter vga_p ac = 0.5
+alter vga_n ac = -0.5
+ac dec 50 1meg 20g
+let response = mag(v(out_p) - v(out_n))
+let corner = response[0]/sqrt(2)
+meas ac pole_hz when response=$&corner fall=1
+if pole_hz le 0
+  echo "Error: no output pole below 20 GHz"
+  quit 1
+end
+let output_pole_ns = 1e9/(2*pi*pole_hz)
+echo "output_pole_ns = $&output_pole_ns"
+alter vga_p ac = 0
+alter vga_n ac = 0
+
 alterparam hold=1
 reset
 

@@ -14,6 +14,7 @@
 * at change + c*lsb into a slot, c being the code in force, which is half a
 * period from that code's edge at typical.
 .param lsb=39.0625p change=3.4n
+.param control_delay=2n
 
 .include $ROOT/spice/kitap_quadgen.spice
 .include $ROOT/spice/kitap_interp.spice
@@ -49,18 +50,13 @@ Xquad    vdd 0 clk200 rst_n vbn vbp vcm tri0 tri1 tri2 tri3 ph0 ph1 ph2 ph3
 
 .if (pss == 1)
 
-* The integrator holds code 0 until the main run's first pi_clk edge, so the
-* pre-run keeps both channel signs at code 0 too.
-Vneg_a   neg_a    0        0
-Vneg_b   neg_b    0        0
-Xinterp  vdd 0 tri0 tri1 tri2 tri3 neg_a neg_b vgate kitap_pss_input
-
 * Same instance and net names as kitap_interp, so the main run's .ic finds
 * the gate lines. The array loads each gate line with 0.18 pF at 100 MHz
 * (0.177 to 0.187 pF over the corners and codes).
-.subckt kitap_pss_input vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate
-Xinput   vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate ga_p ga_n gb_p gb_n
-+        kitap_pi_input
+Xinterp  0 tri0 tri1 tri2 tri3 vgate kitap_pss_input
+
+.subckt kitap_pss_input vss tri0 tri1 tri2 tri3 vgate
+Xinput   vss tri0 tri1 tri2 tri3 vgate ga_p ga_n gb_p gb_n kitap_pi_input
 Cga_p    ga_p     vss      0.18p
 Cga_n    ga_n     vss      0.18p
 Cgb_p    gb_p     vss      0.18p
@@ -97,8 +93,8 @@ abridge_code [load_code7 load_code6 load_code5 load_code4 load_code3
 + d_load_code4 d_load_code3 d_load_code2 d_load_code1 d_load_code0] logic_in
 .model logic_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p)
 
-* registered outputs due 2 ns after pi_clk
-.model kitap_ctrl d_cosim (simulation="$ROOT/build/cosim/kitap_ctrl_cosim.so" delay=2n)
+* registered outputs due 2 ns after pi_clk, the late end of their window
+.model kitap_ctrl d_cosim (simulation="$ROOT/build/cosim/kitap_ctrl_cosim.so" delay={control_delay})
 actrl [d_load_code7 d_load_code6 d_load_code5 d_load_code4 d_load_code3
 + d_load_code2 d_load_code1 d_load_code0 d_late d_load d_rst_n d_pi_clk]
 + [d_locked d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
@@ -179,7 +175,8 @@ alterparam pss=0
 reset
 
 * main run, 0.1 us of settling before first
-save pi_clk code ph0 ph1 ph2 ph3 vinterp#branch
+save pi_clk code ph0 ph1 ph2 ph3 vinterp#branch tri0 tri1 tri2 tri3
++ xinterp.ga_p xinterp.ga_n xinterp.gb_p xinterp.gb_n xinterp.out_p xinterp.out_n
 tran 0.2n $&stop
 
 * Every rising edge after first, each found 5 to 15 ns after the one before,
@@ -238,8 +235,8 @@ end
 let k = 0
 while k lt settled
   if settled_count[k] lt 2
-    let code = settled_code[k]
-    echo "Error: code $&code held for fewer than two pi_clk edges"
+    let held = settled_code[k]
+    echo "Error: code $&held held for fewer than two pi_clk edges"
     quit 1
   end
   let k = k + 1
@@ -256,9 +253,9 @@ shell rm -f edges.txt
 let k = 0
 while k lt edges
   let time_ns = edge_time[k]*1e9
-  let code = edge_code[k]
+  let held = edge_code[k]
   let value = edge_phase[k]
-  echo "$&time_ns $&code $&value" >> edges.txt
+  echo "$&time_ns $&held $&value" >> edges.txt
   let k = k + 1
 end
 

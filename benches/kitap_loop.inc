@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * Parameters set by the including deck: start_code, delay, amplitude,
-* release, pss and the ic_* node values of the steady-state pre-run.
+* release, reset_at, pss and the ic_* node values of the steady-state pre-run.
 * The pre-run holds bias, quadgen and pi_input. Both runs start with the
 * divider in reset and clk200 high, the state that the running divider passes
 * through at every multiple of 10 ns, so the pre-run's values at a multiple of
@@ -32,8 +32,9 @@ Vddd       vddd     0  {vddd}
 Vclk       clk_src  0  pulse({vdd} 0 2.475n 50p 50p 2.45n 5n)
 Rclk       clk_src  clk200  50
 
-* divider reset released while clk200 is high
-Vrst       rst_src  0  pwl(0 0 1n 0 1.05n {vdd})
+* divider reset released while clk200 is high, at 1 ns unless a deck sets
+* reset_at a whole number of clk200 cycles later
+Vrst       rst_src  0  pwl(0 0 {reset_at} 0 {reset_at+50p} {vdd})
 Rrst       rst_src  rst_n  1k
 
 * ==============================================================================
@@ -42,22 +43,17 @@ Rrst       rst_src  rst_n  1k
 
 .if (pss == 1)
 
-* The logic holds code 0 until the first pi_clk edge of the main run, so the
-* pre-run keeps both channel signs at code 0 too.
-Vneg_a     neg_a    0  0
-Vneg_b     neg_b    0  0
-Xcore      vdd 0 clk200 rst_n neg_a neg_b kitap_pss
+Xcore      vdd 0 clk200 rst_n kitap_pss
 
-.subckt kitap_pss vdd vss clk200 rst_n neg_a neg_b
+.subckt kitap_pss vdd vss clk200 rst_n
 Xbias      vdd vss vbn vbp vcm vgate kitap_bias
 Xquad      vdd vss clk200 rst_n vbn vbp vcm tri0 tri1 tri2 tri3 ph0 ph1 ph2 ph3
 +          kitap_quadgen
-Xinterp    vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate kitap_pss_input
+Xinterp    vss tri0 tri1 tri2 tri3 vgate kitap_pss_input
 .ends kitap_pss
 
-.subckt kitap_pss_input vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate
-Xinput     vdd vss tri0 tri1 tri2 tri3 neg_a neg_b vgate ga_p ga_n gb_p gb_n
-+          kitap_pi_input
+.subckt kitap_pss_input vss tri0 tri1 tri2 tri3 vgate
+Xinput     vss tri0 tri1 tri2 tri3 vgate ga_p ga_n gb_p gb_n kitap_pi_input
 * gate-line load of the array (64 unit gates and the wire), pre-run only
 Cga_p      ga_p     vss  0.14p
 Cga_n      ga_n     vss  0.14p

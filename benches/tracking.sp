@@ -5,7 +5,7 @@ KITAP tracking bench: locked phase at four applied delays
 * ------------------------------------------------------------------------------
 
 .param pss=1
-.param start_code=0 delay=0 amplitude=0.2 release=50n
+.param start_code=0 delay=0 amplitude=0.2 release=50n reset_at=1n
 .param ic_tri0=0 ic_tri1=0 ic_tri2=0 ic_tri3=0
 .param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0
 
