@@ -6,8 +6,6 @@ KITAP acquire bench: whole loop locking from 96 codes or more away
 
 .param pss=1
 .param start_code=0 delay=0 amplitude=0.2 release=50n reset_at=1n
-.param ic_tri0=0 ic_tri1=0 ic_tri2=0 ic_tri3=0
-.param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0
 
 * Start 110 codes above the typical lock code (codes are circular)
 .param lock_typical=40
@@ -42,23 +40,34 @@ let look = 0
 * pre-run to periodic steady state
 alterparam start_code=$&start_default
 reset
-save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3
+save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3 xcore.vcm xcore.vgate xcore.vbn xcore.vbp
 +    xcore.xinterp.ga_p xcore.xinterp.ga_n xcore.xinterp.gb_p xcore.xinterp.gb_n
++    xcore.xquad.xdiv.sx xcore.xquad.xdiv.sxb xcore.xquad.xdiv.mx xcore.xquad.xdiv.mxb
++    xcore.xquad.xpump0.nsrc xcore.xquad.xpump1.nsrc xcore.xquad.xpump2.nsrc xcore.xquad.xpump3.nsrc
++    xcore.xquad.xpump0.nsnk xcore.xquad.xpump1.nsnk xcore.xquad.xpump2.nsnk xcore.xquad.xpump3.nsnk
 tran 0.1n 1.5001u
-foreach node tri0 tri1 tri2 tri3
-  meas tran ic_$node find v(xcore.$node) at=1.5u
+foreach node tri0 tri1 tri2 tri3 vcm vgate vbn vbp
+  meas tran value find v(xcore.$node) at=1.5u
+  alterparam ic_$node=$&value
 end
 foreach node ga_p ga_n gb_p gb_n
-  meas tran ic_$node find v(xcore.xinterp.$node) at=1.5u
+  meas tran value find v(xcore.xinterp.$node) at=1.5u
+  alterparam ic_$node=$&value
 end
-alterparam ic_tri0=$&ic_tri0
-alterparam ic_tri1=$&ic_tri1
-alterparam ic_tri2=$&ic_tri2
-alterparam ic_tri3=$&ic_tri3
-alterparam ic_ga_p=$&ic_ga_p
-alterparam ic_ga_n=$&ic_ga_n
-alterparam ic_gb_p=$&ic_gb_p
-alterparam ic_gb_n=$&ic_gb_n
+foreach node sx sxb mx mxb
+  meas tran value find v(xcore.xquad.xdiv.$node) at=1.5u
+  alterparam ic_$node=$&value
+end
+foreach node nsrc nsnk
+  meas tran value find v(xcore.xquad.xpump0.$node) at=1.5u
+  alterparam ic_pump0_$node=$&value
+  meas tran value find v(xcore.xquad.xpump1.$node) at=1.5u
+  alterparam ic_pump1_$node=$&value
+  meas tran value find v(xcore.xquad.xpump2.$node) at=1.5u
+  alterparam ic_pump2_$node=$&value
+  meas tran value find v(xcore.xquad.xpump3.$node) at=1.5u
+  alterparam ic_pump3_$node=$&value
+end
 alterparam pss=0
 reset
 

@@ -76,8 +76,13 @@ echo "added_edges = $&added_edges"
 
 * Cycle means of each channel's gate lines and triangles, two whole cycles
 * before a code step of the source and two cycles once the new code is in.
-* A step at a sign change must leave them in place.
+* A step at a sign change must leave them in place. Means come from running
+* integrals, because meas avg ends its window on the next time point.
 compose sign_change values 0 1 0 0 0 1 0 0 0 1 0 0 0 1 0
+let gate_a = integ(v(xinterp.ga_p) - v(xinterp.ga_n))
+let gate_b = integ(v(xinterp.gb_p) - v(xinterp.gb_n))
+let tri_a = integ(v(tri0) - v(tri2))
+let tri_b = integ(v(tri1) - v(tri3))
 let gate_step_a = vector(15)
 let gate_step_b = vector(15)
 let tri_step_a = vector(15)
@@ -89,36 +94,42 @@ while k lt 15
   let before_from = step_at - 20n
   let after_from = step_at + 20n
   let after_to = step_at + 40n
-  foreach node ga_p ga_n gb_p gb_n
-    meas tran before_$node avg v(xinterp.$node) from=$&before_from to=$&step_at
-    meas tran after_$node avg v(xinterp.$node) from=$&after_from to=$&after_to
+  let step = vector(4)
+  let n = 0
+  foreach integral gate_a gate_b tri_a tri_b
+    meas tran at_before_from find $integral at=$&before_from
+    meas tran at_step find $integral at=$&step_at
+    meas tran at_after_from find $integral at=$&after_from
+    meas tran at_after_to find $integral at=$&after_to
+    let step[n] = 1000*((at_after_to - at_after_from) - (at_step - at_before_from))/20n
+    let n = n + 1
   end
-  foreach node tri0 tri1 tri2 tri3
-    meas tran before_$node avg v($node) from=$&before_from to=$&step_at
-    meas tran after_$node avg v($node) from=$&after_from to=$&after_to
-  end
-  let gate_step_a[k] = 1000*((after_ga_p - after_ga_n) - (before_ga_p - before_ga_n))
-  let gate_step_b[k] = 1000*((after_gb_p - after_gb_n) - (before_gb_p - before_gb_n))
-  let tri_step_a[k] = 1000*((after_tri0 - after_tri2) - (before_tri0 - before_tri2))
-  let tri_step_b[k] = 1000*((after_tri1 - after_tri3) - (before_tri1 - before_tri3))
+  let gate_step_a[k] = step[0]
+  let gate_step_b[k] = step[1]
+  let tri_step_a[k] = step[2]
+  let tri_step_b[k] = step[3]
   let code_after = expected[k + 1]
-  let step_a = gate_step_a[k]
-  let step_b = gate_step_b[k]
-  let step_tri_a = tri_step_a[k]
-  let step_tri_b = tri_step_b[k]
+  let step_a = step[0]
+  let step_b = step[1]
+  let step_tri_a = step[2]
+  let step_tri_b = step[3]
   echo "step $&code_before to $&code_after: gates a $&step_a mV, b $&step_b mV, triangles a $&step_tri_a mV, b $&step_tri_b mV"
   let k = k + 1
 end
 
-let sign_gate_step_mv = vecmax(sign_change*(abs(gate_step_a) + abs(gate_step_b) - abs(abs(gate_step_a) - abs(gate_step_b)))/2)
 let sign_gate_step_a_mv = vecmax(sign_change*abs(gate_step_a))
 let sign_gate_step_b_mv = vecmax(sign_change*abs(gate_step_b))
-let other_gate_step_mv = vecmax((1 - sign_change)*(abs(gate_step_a) + abs(gate_step_b)))
+let other_gate_step_mv = vecmax((1 - sign_change)*(abs(gate_step_a) + abs(gate_step_b) + abs(abs(gate_step_a) - abs(gate_step_b)))/2)
 echo "sign_gate_step_a_mv = $&sign_gate_step_a_mv"
 echo "sign_gate_step_b_mv = $&sign_gate_step_b_mv"
+echo "other_gate_step_mv = $&other_gate_step_mv"
 
-* summing lines 0.5 ns after each sign change reaches the array, against
-* the level they had at the pi_clk edge before it
+* Smallest summing-line difference within 1 ns of each sign change reaching
+* the array, against the level at the change. The squarer sees an added edge
+* if it comes within its offset of zero.
+let sum_difference = v(xinterp.out_p) - v(xinterp.out_n)
+let least_left = vector(4)
+let n = 0
 let k = 0
 while k lt 15
   if sign_change[k] gt 0
@@ -132,18 +143,19 @@ while k lt 15
       echo "Error: code $&code_after never reached the array"
       quit 1
     end
-    let at_change = changed - 0.1n
-    let after_change = changed + 0.5n
-    meas tran before_p find v(xinterp.out_p) at=$&at_change
-    meas tran before_n find v(xinterp.out_n) at=$&at_change
-    meas tran after_p find v(xinterp.out_p) at=$&after_change
-    meas tran after_n find v(xinterp.out_n) at=$&after_change
-    let before_mv = 1000*(before_p - before_n)
-    let after_mv = 1000*(after_p - after_n)
-    echo "sign change to $&code_after: summing lines $&before_mv mV before, $&after_mv mV 0.5 ns after"
+    let after_change = changed + 1n
+    meas tran at_change find sum_difference at=$&changed
+    meas tran least min sum_difference from=$&changed to=$&after_change
+    let before_mv = 1000*at_change
+    let least_mv = 1000*least
+    let least_left[n] = least_mv
+    let n = n + 1
+    echo "sign change to $&code_after: summing lines $&before_mv mV at the change, $&least_mv mV least within 1 ns"
   end
   let k = k + 1
 end
+let sign_change_least_mv = vecmin(least_left)
+echo "sign_change_least_mv = $&sign_change_least_mv"
 
 .endc
 

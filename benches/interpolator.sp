@@ -78,6 +78,76 @@ while k lt 32
   let k = k + 1
 end
 
+* Squarer delay, from the sum's last rising zero crossing before each
+* settled edge to that edge. The array's falling crossing lies 5 ns away,
+* so a 4 ns window holds one rising crossing only.
+shell rm -f delays.txt
+let delay = vector(32)
+let k = 0
+while k lt 32
+  let code = settled_code[k]
+  let edge = settled_time[k]
+  let from = edge - 4n
+  let crossing = -1
+  meas tran crossing when v(xinterp.out_p)=v(xinterp.out_n) rise=last from=$&from to=$&edge
+  if crossing lt 0
+    echo "Error: no rising zero crossing of the sum before the edge of code $&code"
+    quit 1
+  end
+  let delay[k] = (edge - crossing)*1e12
+
+  * slope over 0.1 ns and common mode of the sum at its crossing, for the
+  * record, as meas has no working deriv
+  let before = crossing - 50p
+  let after = crossing + 50p
+  meas tran before_p find v(xinterp.out_p) at=$&before
+  meas tran before_n find v(xinterp.out_n) at=$&before
+  meas tran after_p find v(xinterp.out_p) at=$&after
+  meas tran after_n find v(xinterp.out_n) at=$&after
+  meas tran level find v(xinterp.out_p) at=$&crossing
+  let slope = (after_p - after_n - before_p + before_n)*1e4
+  let level = level*1e3
+  let value = delay[k]
+  echo "$&code $&value $&slope $&level" >> delays.txt
+  let k = k + 1
+end
+let squarer_delay_ps = mean(delay)
+let squarer_delay_spread_ps = vecmax(delay) - vecmin(delay)
+echo "squarer_delay_ps = $&squarer_delay_ps"
+echo "squarer_delay_spread_ps = $&squarer_delay_spread_ps"
+
+* Channel offsets, referred to the gate lines. A channel's pairs add their
+* offsets to the sum with the channel's sign, so half the change of the
+* sum's cycle mean between the channel's two full-weight codes, over the
+* channel's gain, is its offset. Means come from the running integral,
+* because meas avg ends its window on the next time point.
+let sum_difference = v(xinterp.out_p) - v(xinterp.out_n)
+let sum_integral = integ(sum_difference)
+let mean = vector(4)
+let n = 0
+foreach index 0 16 8 24
+  let cycle_end = settled_time[$index]
+  let cycle_start = cycle_end - 10n
+  meas tran at_start find sum_integral at=$&cycle_start
+  meas tran at_end find sum_integral at=$&cycle_end
+  let mean[n] = (at_end - at_start)/10n
+  let n = n + 1
+end
+let gate_difference = v(xinterp.ga_p) - v(xinterp.ga_n)
+let cycle_end = settled_time[0]
+let cycle_start = cycle_end - 10n
+meas tran sum_swing pp sum_difference from=$&cycle_start to=$&cycle_end
+meas tran gate_swing pp gate_difference from=$&cycle_start to=$&cycle_end
+let channel_a_offset_mv = (mean[0] - mean[1])/2*gate_swing/sum_swing*1e3
+let gate_difference = v(xinterp.gb_p) - v(xinterp.gb_n)
+let cycle_end = settled_time[8]
+let cycle_start = cycle_end - 10n
+meas tran sum_swing pp sum_difference from=$&cycle_start to=$&cycle_end
+meas tran gate_swing pp gate_difference from=$&cycle_start to=$&cycle_end
+let channel_b_offset_mv = (mean[2] - mean[3])/2*gate_swing/sum_swing*1e3
+echo "channel_a_offset_mv = $&channel_a_offset_mv"
+echo "channel_b_offset_mv = $&channel_b_offset_mv"
+
 * delay from code 0 to code 8
 let step8_ps = settled_phase[1] - settled_phase[0]
 let step8_ps = step8_ps - 10000*floor((step8_ps + 5000)/10000)

@@ -6,8 +6,11 @@
 * control parameters first and stop.
 
 .param pss=1
-.param ic_tri0=0 ic_tri1=0 ic_tri2=0 ic_tri3=0
-.param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0
+.param ic_tri0=0 ic_tri1=0 ic_tri2=0 ic_tri3=0 ic_vcm=0 ic_vgate=0
+.param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0 ic_vbn=0 ic_vbp=0
+.param ic_sx=0 ic_sxb=0 ic_mx=0 ic_mxb=0
+.param ic_pump0_nsrc=0 ic_pump1_nsrc=0 ic_pump2_nsrc=0 ic_pump3_nsrc=0
+.param ic_pump0_nsnk=0 ic_pump1_nsnk=0 ic_pump2_nsnk=0 ic_pump3_nsnk=0
 
 * A code is loaded at the first pi_clk edge after Vcode steps, and a step
 * close to an edge would hold it for one cycle or three. Decks therefore step
@@ -27,14 +30,10 @@ Vdd      vdd      0        {vdd}
 Vddd     vddd     0        {vddd}
 Vinterp  vdd      vddi     0
 
-* clk200 starts high and falls at 2.5 ns, so the divider's reset state equals
-* its running state at every multiple of 10 ns
-Vclk     clk_src  0        pulse({vdd} 0 2.475n 50p 50p 2.45n 5n)
+* clk200 rises 0.1 ns after every multiple of 5 ns, so the divider is quiet
+* at the restart
+Vclk     clk_src  0        pulse(0 {vdd} 75p 50p 50p 2.45n 5n)
 Rclk     clk_src  clk200   50
-
-* reset released while clk200 is high
-Vrst     rst_src  0        pwl(0 0 1n 0 1.05n {vdd})
-Rrst     rst_src  rst_n    1k
 
 * ==============================================================================
 * Bias and triangles
@@ -50,9 +49,13 @@ Xquad    vdd 0 clk200 rst_n vbn vbp vcm tri0 tri1 tri2 tri3 ph0 ph1 ph2 ph3
 
 .if (pss == 1)
 
+* divider reset released while clk200 is high
+Vrst     rst_src  0        pwl(0 0 1n 0 1.05n {vdd})
+Rrst     rst_src  rst_n    1k
+
 * Same instance and net names as kitap_interp, so the main run's .ic finds
-* the gate lines. The array loads each gate line with 0.18 pF at 100 MHz
-* (0.177 to 0.187 pF over the corners and codes).
+* the gate lines. The array loads each gate line with about 0.18 pF at
+* 100 MHz, which keeps the gate lines' swing across the restart.
 Xinterp  0 tri0 tri1 tri2 tri3 vgate kitap_pss_input
 
 .subckt kitap_pss_input vss tri0 tri1 tri2 tri3 vgate
@@ -63,14 +66,21 @@ Cgb_p    gb_p     vss      0.18p
 Cgb_n    gb_n     vss      0.18p
 .ends kitap_pss_input
 
-* start near the mean levels, so the leak has little to undo
-.ic v(tri0)={vdd/2} v(tri1)={vdd/2} v(tri2)={vdd/2} v(tri3)={vdd/2}
+* Start each triangle and gate line where the running loop has it at the
+* reset's release (typical slopes), because their means settle with a time
+* constant near 0.2 us.
+.ic v(tri0)={vdd/2+115m} v(tri1)={vdd/2-12m} v(tri2)={vdd/2-115m} v(tri3)={vdd/2+12m}
+.ic v(xinterp.ga_p)={vdd*5/7+96m} v(xinterp.ga_n)={vdd*5/7-96m}
+.ic v(xinterp.gb_p)={vdd*5/7-10m} v(xinterp.gb_n)={vdd*5/7+10m}
 
 .else
 
 * ==============================================================================
 * Integrator
 * ==============================================================================
+
+* The divider runs on from the pre-run's state, so it is never reset here.
+Vrst     rst_n    0        {vdd}
 
 * load held high and late low, so each pi_clk edge loads the bench's code
 Vlogic_rst logic_rst 0     pwl(0 0 1n 0 1.05n {vdd})
@@ -137,6 +147,13 @@ Cpi_clk  pi_clk   0        30f
 .ic v(tri0)={ic_tri0} v(tri1)={ic_tri1} v(tri2)={ic_tri2} v(tri3)={ic_tri3}
 .ic v(xinterp.ga_p)={ic_ga_p} v(xinterp.ga_n)={ic_ga_n}
 .ic v(xinterp.gb_p)={ic_gb_p} v(xinterp.gb_n)={ic_gb_n}
+.ic v(vcm)={ic_vcm} v(vgate)={ic_vgate} v(vbn)={ic_vbn} v(vbp)={ic_vbp}
+.ic v(xquad.xdiv.sx)={ic_sx} v(xquad.xdiv.sxb)={ic_sxb}
+.ic v(xquad.xdiv.mx)={ic_mx} v(xquad.xdiv.mxb)={ic_mxb}
+.ic v(xquad.xpump0.nsrc)={ic_pump0_nsrc} v(xquad.xpump0.nsnk)={ic_pump0_nsnk}
+.ic v(xquad.xpump1.nsrc)={ic_pump1_nsrc} v(xquad.xpump1.nsnk)={ic_pump1_nsnk}
+.ic v(xquad.xpump2.nsrc)={ic_pump2_nsrc} v(xquad.xpump2.nsnk)={ic_pump2_nsnk}
+.ic v(xquad.xpump3.nsrc)={ic_pump3_nsrc} v(xquad.xpump3.nsnk)={ic_pump3_nsnk}
 
 .endif
 
@@ -155,22 +172,35 @@ Cpi_clk  pi_clk   0        30f
 set noaskquit
 
 * pre-run, 150 whole periods
-save tri0 tri1 tri2 tri3 xinterp.ga_p xinterp.ga_n xinterp.gb_p xinterp.gb_n
+save tri0 tri1 tri2 tri3 vcm vgate vbn vbp
++ xinterp.ga_p xinterp.ga_n xinterp.gb_p xinterp.gb_n
++ xquad.xdiv.sx xquad.xdiv.sxb xquad.xdiv.mx xquad.xdiv.mxb
++ xquad.xpump0.nsrc xquad.xpump1.nsrc xquad.xpump2.nsrc xquad.xpump3.nsrc
++ xquad.xpump0.nsnk xquad.xpump1.nsnk xquad.xpump2.nsnk xquad.xpump3.nsnk
 tran 0.1n 1.5001u
-foreach node tri0 tri1 tri2 tri3
-  meas tran ic_$node find v($node) at=1.5u
+foreach node tri0 tri1 tri2 tri3 vcm vgate vbn vbp
+  meas tran value find v($node) at=1.5u
+  alterparam ic_$node=$&value
 end
 foreach node ga_p ga_n gb_p gb_n
-  meas tran ic_$node find v(xinterp.$node) at=1.5u
+  meas tran value find v(xinterp.$node) at=1.5u
+  alterparam ic_$node=$&value
 end
-alterparam ic_tri0=$&ic_tri0
-alterparam ic_tri1=$&ic_tri1
-alterparam ic_tri2=$&ic_tri2
-alterparam ic_tri3=$&ic_tri3
-alterparam ic_ga_p=$&ic_ga_p
-alterparam ic_ga_n=$&ic_ga_n
-alterparam ic_gb_p=$&ic_gb_p
-alterparam ic_gb_n=$&ic_gb_n
+foreach node sx sxb mx mxb
+  meas tran value find v(xquad.xdiv.$node) at=1.5u
+  alterparam ic_$node=$&value
+end
+foreach node nsrc nsnk
+  meas tran value find v(xquad.xpump0.$node) at=1.5u
+  alterparam ic_pump0_$node=$&value
+  meas tran value find v(xquad.xpump1.$node) at=1.5u
+  alterparam ic_pump1_$node=$&value
+  meas tran value find v(xquad.xpump2.$node) at=1.5u
+  alterparam ic_pump2_$node=$&value
+  meas tran value find v(xquad.xpump3.$node) at=1.5u
+  alterparam ic_pump3_$node=$&value
+end
+rusage all
 alterparam pss=0
 reset
 

@@ -3,11 +3,15 @@
 * ------------------------------------------------------------------------------
 
 * Parameters set by the including deck: start_code, delay, amplitude,
-* release, reset_at, pss and the ic_* node values of the steady-state pre-run.
-* The pre-run holds bias, quadgen and pi_input. Both runs start with the
-* divider in reset and clk200 high, the state that the running divider passes
-* through at every multiple of 10 ns, so the pre-run's values at a multiple of
-* 10 ns are a periodic steady state of the main run's start.
+* release, reset_at and pss. The pre-run holds bias, quadgen and pi_input,
+* and the main run starts from the state that it reached at 1.5 us, with
+* every charge-holding node carried over and the divider running on.
+
+.param ic_tri0=0 ic_tri1=0 ic_tri2=0 ic_tri3=0 ic_vcm=0 ic_vgate=0
+.param ic_ga_p=0 ic_ga_n=0 ic_gb_p=0 ic_gb_n=0 ic_vbn=0 ic_vbp=0
+.param ic_sx=0 ic_sxb=0 ic_mx=0 ic_mxb=0
+.param ic_pump0_nsrc=0 ic_pump1_nsrc=0 ic_pump2_nsrc=0 ic_pump3_nsrc=0
+.param ic_pump0_nsnk=0 ic_pump1_nsnk=0 ic_pump2_nsnk=0 ic_pump3_nsnk=0
 
 .include $ROOT/spice/kitap_quadgen.spice
 .include $ROOT/spice/kitap_interp.spice
@@ -27,21 +31,21 @@
 Vdd        vdd      0  {vdd}
 Vddd       vddd     0  {vddd}
 
-* clk200 starts high and falls at 2.5 ns, so the reset state of the divider
-* equals its running state at every multiple of 10 ns
-Vclk       clk_src  0  pulse({vdd} 0 2.475n 50p 50p 2.45n 5n)
+* clk200 rises 0.1 ns after every multiple of 5 ns, so the divider is quiet
+* at the restart
+Vclk       clk_src  0  pulse(0 {vdd} 75p 50p 50p 2.45n 5n)
 Rclk       clk_src  clk200  50
-
-* divider reset released while clk200 is high, at 1 ns unless a deck sets
-* reset_at a whole number of clk200 cycles later
-Vrst       rst_src  0  pwl(0 0 {reset_at} 0 {reset_at+50p} {vdd})
-Rrst       rst_src  rst_n  1k
 
 * ==============================================================================
 * Steady-state pre-run: bias, triangles and gate lines alone
 * ==============================================================================
 
 .if (pss == 1)
+
+* divider reset released while clk200 is high, at 1 ns unless a deck sets
+* reset_at a whole number of clk200 cycles later
+Vrst       rst_src  0  pwl(0 0 {reset_at} 0 {reset_at+50p} {vdd})
+Rrst       rst_src  rst_n  1k
 
 Xcore      vdd 0 clk200 rst_n kitap_pss
 
@@ -54,23 +58,31 @@ Xinterp    vss tri0 tri1 tri2 tri3 vgate kitap_pss_input
 
 .subckt kitap_pss_input vss tri0 tri1 tri2 tri3 vgate
 Xinput     vss tri0 tri1 tri2 tri3 vgate ga_p ga_n gb_p gb_n kitap_pi_input
-* gate-line load of the array (64 unit gates and the wire), pre-run only
-Cga_p      ga_p     vss  0.14p
-Cga_n      ga_n     vss  0.14p
-Cgb_p      gb_p     vss  0.14p
-Cgb_n      gb_n     vss  0.14p
+* gate-line load of the array at 100 MHz, as in the interpolator fixture
+Cga_p      ga_p     vss  0.18p
+Cga_n      ga_n     vss  0.18p
+Cgb_p      gb_p     vss  0.18p
+Cgb_n      gb_n     vss  0.18p
 .ends kitap_pss_input
 
-* start near the mean levels, so the long time constants have little to undo
-.ic v(xcore.tri0)={vdd/2} v(xcore.tri1)={vdd/2} v(xcore.tri2)={vdd/2} v(xcore.tri3)={vdd/2}
-.ic v(xcore.xinterp.ga_p)={vdd*5/7} v(xcore.xinterp.ga_n)={vdd*5/7}
-.ic v(xcore.xinterp.gb_p)={vdd*5/7} v(xcore.xinterp.gb_n)={vdd*5/7}
+* Start each triangle and gate line where the running loop has it at the
+* reset's release (typical slopes, the divider held for reset_at - 1 ns
+* longer), because their means settle with a time constant near 0.2 us.
+.param held={reset_at/1n - 1}
+.param rise0={115m + 42.6m*held} rise1={-12m - 42.6m*held}
+.ic v(xcore.tri0)={vdd/2+rise0} v(xcore.tri1)={vdd/2+rise1}
+.ic v(xcore.tri2)={vdd/2-rise0} v(xcore.tri3)={vdd/2-rise1}
+.ic v(xcore.xinterp.ga_p)={vdd*5/7+0.834*rise0} v(xcore.xinterp.ga_n)={vdd*5/7-0.834*rise0}
+.ic v(xcore.xinterp.gb_p)={vdd*5/7+0.834*rise1} v(xcore.xinterp.gb_n)={vdd*5/7-0.834*rise1}
 
 .else
 
 * ==============================================================================
 * Whole loop
 * ==============================================================================
+
+* the divider runs on from the pre-run's state
+Vrst       rst_n    0  {vdd}
 
 * tone, 1 kOhm a side, starting at a rising zero crossing so that the
 * slicer's coupling starts with no charge error
@@ -86,7 +98,7 @@ Xcore      vdd 0 clk200 rst_n sig_p sig_n neg_a neg_b coarse_select0
 + kitap_core
 
 * logic inputs
-Vlogic_rst logic_rst 0  pwl(0 0 1n 0 1.05n {vdd})
+Vlogic_rst logic_rst 0  pwl(0 0 {reset_at} 0 {reset_at+50p} {vdd})
 Vload      load     0  pwl(0 {vdd} {release} {vdd} {release+50p} 0)
 Vload_code0 load_code0 0 {vdd*(floor(start_code/1)-2*floor(start_code/2))}
 Vload_code1 load_code1 0 {vdd*(floor(start_code/2)-2*floor(start_code/4))}
@@ -136,5 +148,12 @@ Bcode      code     0  v=v(code0)+2*v(code1)+4*v(code2)+8*v(code3)+16*v(code4)
 .ic v(xcore.tri0)={ic_tri0} v(xcore.tri1)={ic_tri1} v(xcore.tri2)={ic_tri2} v(xcore.tri3)={ic_tri3}
 .ic v(xcore.xinterp.ga_p)={ic_ga_p} v(xcore.xinterp.ga_n)={ic_ga_n}
 .ic v(xcore.xinterp.gb_p)={ic_gb_p} v(xcore.xinterp.gb_n)={ic_gb_n}
+.ic v(xcore.vcm)={ic_vcm} v(xcore.vgate)={ic_vgate} v(xcore.vbn)={ic_vbn} v(xcore.vbp)={ic_vbp}
+.ic v(xcore.xquad.xdiv.sx)={ic_sx} v(xcore.xquad.xdiv.sxb)={ic_sxb}
+.ic v(xcore.xquad.xdiv.mx)={ic_mx} v(xcore.xquad.xdiv.mxb)={ic_mxb}
+.ic v(xcore.xquad.xpump0.nsrc)={ic_pump0_nsrc} v(xcore.xquad.xpump0.nsnk)={ic_pump0_nsnk}
+.ic v(xcore.xquad.xpump1.nsrc)={ic_pump1_nsrc} v(xcore.xquad.xpump1.nsnk)={ic_pump1_nsnk}
+.ic v(xcore.xquad.xpump2.nsrc)={ic_pump2_nsrc} v(xcore.xquad.xpump2.nsnk)={ic_pump2_nsnk}
+.ic v(xcore.xquad.xpump3.nsrc)={ic_pump3_nsrc} v(xcore.xquad.xpump3.nsnk)={ic_pump3_nsnk}
 
 .endif

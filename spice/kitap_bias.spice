@@ -49,6 +49,13 @@ XM11 vbp    vbp    vdd    vdd  sg13_lv_pmos w=4u   l=2u  ng=1 as=1.16p  ad=1.16p
 XM12 vbp    vbp    vdd    vdd  sg13_lv_pmos w=4u   l=2u  ng=1 as=1.16p  ad=1.16p  ps=8.58u  pd=8.58u
 XM13 vbp    vbp    vdd    vdd  sg13_lv_pmos w=4u   l=2u  ng=1 as=1.16p  ad=1.16p  ps=8.58u  pd=8.58u
 
+* The pumps' switching kicks both lines through their sources' gate
+* overlap, and the ripple moves the pump currents' balance. With the array's
+* tail gates on vbn as well, the triangles' means then depend on the load.
+* 2.4 pF on each line keeps the ripple to a few mV whatever hangs on them.
+XC3  vbn    vss    cap_cmim w=40u l=40u
+XC4  vbp    vdd    cap_cmim w=40u l=40u
+
 * vbp sink, unit copies of the vbn diode. Copies must be 2 um wide, because
 * one 8 um device ran 27 % high on the narrow-width threshold shift.
 XM14 vbp    vbn    vss    vss  sg13_lv_nmos w=2u   l=2u  ng=1 as=0.58p  ad=0.58p  ps=4.58u  pd=4.58u

@@ -4,8 +4,8 @@
 
 .subckt kitap_pi_input vss tri0 tri1 tri2 tri3 vgate ga_p ga_n gb_p gb_n
 
-* Each gate line stays on its own triangle. The channel signs are set at the
-* array's drains, so no code moves charge on a gate line or a triangle.
+* Each gate line stays on its own triangle, and the channel signs are set at
+* the array's drains.
 
 * ==============================================================================
 * Coupling and gate bias
@@ -17,10 +17,14 @@ XC2    ga_n   tri2   cap_cmim w=25.8u l=25.8u
 XC3    gb_p   tri1   cap_cmim w=25.8u l=25.8u
 XC4    gb_n   tri3   cap_cmim w=25.8u l=25.8u
 
-* gate bias, 200 kOhm for 230 ns with the coupling
-XR1    ga_p   vgate  vss    rppd w=0.5u l=385u b=0
-XR2    ga_n   vgate  vss    rppd w=0.5u l=385u b=0
-XR3    gb_p   vgate  vss    rppd w=0.5u l=385u b=0
-XR4    gb_n   vgate  vss    rppd w=0.5u l=385u b=0
+* Gate bias, 25 kOhm for about 30 ns with the coupling. Every code step
+* turns pairs on or off, and their sources' jump puts charge on the gate
+* lines that this resistor must clear before the next codes. At 200 kOhm the
+* residue outlived 20 ns a code by far. The coupling's high-pass then bends
+* the triangles a little, which costs about 0.6 LSB at fast_hot.
+XR1    ga_p   vgate  vss    rppd w=0.5u l=48u b=0
+XR2    ga_n   vgate  vss    rppd w=0.5u l=48u b=0
+XR3    gb_p   vgate  vss    rppd w=0.5u l=48u b=0
+XR4    gb_n   vgate  vss    rppd w=0.5u l=48u b=0
 
 .ends kitap_pi_input

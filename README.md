@@ -4,15 +4,16 @@ KITAP is the phase-measuring delay-locked loop of a frequency-domain near-infrar
 
 ```
  clk200 --> divider --> 4 charge pumps --> tri0..tri3 --> pi_input --> pi_array --> squarer --> pi_clk
-   rst_n -->  (ph0..ph3)                             (signs,       (64 cells in                |
-                                                      coupling)     15 segments,               |
-                                                                    own pairs)                 |
+   rst_n -->  (ph0..ph3)                             (coupling,    (64 cells in                |
+                                                      gate bias)    15 segments,               |
+                                                                    signs at the               |
+                                                                    drains)                    |
  sig_p/sig_n --> slicer (coupling, preamp, StrongARM, SR latch) <------------------------------+
                    | dec
                  retime (falling edge) --> late --> kitap_ctrl (integrator, decoder)
                                                       | coarse_select[6:0], fine_select[7:0],
                                                       | neg_a, neg_b
-                                                      +--> pi_array, pi_input
+                                                      +--> pi_array
  kitap_bias --> vbn, vbp, vcm, vgate to every block
 ```
 
