@@ -10,7 +10,7 @@ KITAP reset phase bench: locked code with the reset one clk200 cycle later
 * Both runs load a code near the typical lock at zero delay. The late run
 * releases the reset, the tone and load one clk200 cycle later, so its ph0
 * and tone are those of the early run 5 ns later.
-.param preset=40
+.param preset=24
 .param shift_time=5n
 
 * averaged cycles, counted from the first pi_clk edge after release

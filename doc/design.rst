@@ -116,6 +116,9 @@ while a copy of the core current is absent. The outputs ``vbn`` and ``vbp``
 come from branches of four unit diodes at 20 uA, so the large mirror load of
 the other blocks does not slow the start-up. ``vcm`` is half of ``vdd`` and
 ``vgate`` is 5/7 of ``vdd``, both from rppd dividers decoupled by cap_cmim.
+``vbn`` and ``vbp`` carry 2.4 pF of cap_cmim each, because the pumps'
+switching kicks them through their sources' gate overlap and the pumps'
+balance follows the ripple (design note 1.6).
 Every mirror in the design copies the 2 um unit at the same length, because a
 single wide device carried 28 % more current than unit-width fingers of the
 same total width.
@@ -136,24 +139,76 @@ stores while it is off, which would otherwise lift the triangle's mean.
 2.3 Interpolator
 ------------------------------------------------------------------------------
 
-Each gate line is fed through its own cap_cmim and biased at ``vgate``
-through rppd, because no single common mode keeps both the pumps and the
-array stack saturated at 1.08 V. The channel signs are swapped ahead of the
-coupling capacitors, so a swap leaves the coupled charge in place. A cell is
-a unit source and two unit pairs with no cascode, because source, switch,
-pair and load fit 1.08 V only without a cascode or a second switch in series.
+Each gate line is fed through its own cap_cmim from its own triangle and
+biased at ``vgate`` through 25 kOhm of rppd, because no single common mode
+keeps both the pumps and the array stack saturated at 1.08 V. A cell is a
+unit source and two unit pairs with no cascode, because source, switch,
+pair and load fit 1.08 V only without a cascode or a second switch in
+series.
 
-The 64 cells are steered in 15 segments, 7 coarse segments of 8 cells and 8
-fine segments of one cell. Each segment has one two-way switch, one local
-inverter pair on its select line and pull-ups on its idle side. Every cell
-keeps its own pairs and its own four rhigh degeneration resistors. Only a
-coarse segment's 8 sources are merged, by m = 8 on the kit's device, whose
-mismatch then draws the spread of 8 sources. Resistors are never merged by
-summed width, because the kit subtracts its width offset once a device and
-a merged rhigh is 14 % low. The first array steered every cell on its own
-and held 832 MOS. The segmented array holds 391 MOS and 256 rhigh, and the
-whole loop fell from about 15 to 8.5 CPU seconds a 10 ns cycle (acquire
-bench at typical, trapezoidal integration).
+The channel signs are set at the array's drains. The in-phase pairs of all
+cells share two drain lines, as do the quadrature pairs, and each channel's
+lines reach the summing lines through a commutator of four PMOS switches,
+straight at ``neg = 0`` and crossed at ``neg = 1``, with its own inverter
+pair on ``neg``. The gate lines are never switched, so a sign change moves
+no charge between triangles. Before this change the signs were swapped
+ahead of the coupling capacitors, and each swap stepped the gate lines'
+differential cycle mean by -15.3 mV (code 56 to 64), +5.8 mV (128 to 136),
++7.5 mV (184 to 192) and -4.9 mV (248 to 0) at slow_cold, decaying over
+100 to 200 ns (``interp_signs`` bench run at slow_cold on the earlier
+netlist). The neutralisation capacitors run from each gate line to the
+opposite drain line of its channel, so they commutate with it. In the loop
+a sign change carries at most one unit, because the code moves by 2 LSB a
+cycle at most, so about 1.6 fC moves during the break. The interpolator
+bench's 8-code steps carry up to 8 units through a change.
+
+The switches carry one side's share of the summing current, up to about
+190 uA. They are 10 um wide. At 6 um the smallest margin of a conducting
+pair above its saturation voltage was 50.8 mV at fast_hot, against the
+0.1 V that R14 asks, at 9 um 98.5 mV and at 10 um 103.8 mV
+(``interp_headroom`` with device probes, ``--schematic`` bench runs). The
+output pole with 10 um switches is 0.455 ns at typical and 0.499 ns at
+slow_cold, and ``array_weights`` reads 0.047 and 0.043 LSB there
+(schematic bench runs).
+
+Every code step turns pairs on or off, and their sources' jump puts charge
+on the gate lines. The gate bias must clear it before the next codes. The
+following table gives the interpolator bench at slow_cold with each code
+held for 20 ns and for 40 ns, and at fast_hot, for four values of the bias
+resistor (schematic bench runs with the squarer behind an RC on its
+bias). A code that moves with the hold time reads the residue of the
+codes before it, and the high-pass of a small resistor bends the
+triangles, which the fast_hot INL shows.
+
+=============  ==============  ==============  ================  ============
+Gate bias      INL slow_cold,  INL slow_cold,  Largest move      INL fast_hot
+               20 ns a code    40 ns a code    of a code, LSB
+=============  ==============  ==============  ================  ============
+200 kOhm       1.87            1.46            0.60
+100 kOhm       1.23            1.00            0.49
+50 kOhm        0.83            0.70            0.26              0.72
+33 kOhm        0.55            0.43            0.23              1.01
+25 kOhm        0.52            0.52            0.14              1.29
+=============  ==============  ==============  ================  ============
+
+25 kOhm is taken, the only value whose codes move by less than 0.2 LSB.
+
+The squarer amplifies the sum in three differential stages ahead of a
+differential-to-CMOS stage, so no single-ended threshold sets the edge
+under mismatch. The input pair is 16u/0.5u with rppd loads (gain 4.7,
+0.3 V of drop at every corner), the second stage is small so the first
+stays fast, and the third carries a lead of 12 fF across its split
+sources, which cancels the lag of the first two. The last stage drives
+minimum PMOS diodes, mirrored to a rail-to-rail output, then three
+inverters drive ``pi_clk``. It draws about 59 uA at typical and 75 uA at
+fast_hot. Its tails sit behind 100 kOhm and 1 pF from ``vbn``, because
+their kicks on ``vbn`` reached the pumps at the crossing's phase and moved
+the triangles' means with the code (design note 6.4). Its input offset
+sigma is 3.86 mV (30 fixed-seed samples of ``squarer_offset`` at
+typical). Its delay from the sum's rising zero crossing to ``pi_clk`` is
+about 1.3 ns at typical and varies over the 32 codes by more than the
+20 ps that the INL split gives it in some corners and samples (design
+note 7.3).
 
 2.4 Slicer and retiming
 ------------------------------------------------------------------------------
@@ -199,19 +254,49 @@ acquire        whole loop                    lock_cycles, start_distance_lsb,
 tracking       whole loop, a search run and  phase_error_lsb,
                four scored runs              start_distance_lsb, idd_ma
 interpolator   bias, quadgen, kitap_interp,  inl_lsb, step8_ps,
-               kitap_ctrl                    divider_skew_ps
+               kitap_ctrl                    divider_skew_ps, idd_ua,
+                                             squarer_delay_spread_ps,
+                                             channel_a_offset_mv,
+                                             channel_b_offset_mv
 slicer_offset  bias, slicer, retime          phase_offset_lsb, dec_late_100ps
 startup        bias with its mirror loads    settle_ns
 quadgen        bias and quadgen              triangle levels, divider_skew_ps
-array_weights  pi_array alone                inl_lsb
+array_weights  pi_array alone                inl_lsb, output_pole_ns
 =============  ============================  ==================================
 
+The design benches below answer the review's findings and are run outside
+CI, one corner at a time, with ``signoff sim``.
+
+===============  ===================================================
+Bench            What it shows
+===============  ===================================================
+interp_settle    phase drift at code 0 after the restart (R7, R18)
+interp_sweep     codes 56 to 120 and back (R8)
+interp_quadrant  codes 0 to 64 in steps of 4 (R1)
+interp_signs     gate-line and triangle cycle means across every sign
+                 change, and every rising crossing of ``pi_clk`` (R16)
+interp_headroom  smallest saturation margin of a conducting pair and
+                 the commutator's drop (R14, ``--schematic``)
+squarer_offset   squarer input offset at the ``pi_clk`` edge
+squarer_delay    squarer delay over the array's crossing slopes
+reset_phase      locked code with the reset one clk200 cycle later (S1)
+===============  ===================================================
+
 The whole-loop and interpolator benches first run bias, quadgen and pi_input
-alone for 1.5 us into periodic steady state, then start the main run from
-those node values with the divider in reset. The tone enters through 1 kOhm a
-side and starts at a rising zero crossing, clk200 enters through 50 Ohm with
-50 ps edges, and the logic's line drivers are d_cosim bridges on ``vddd`` with
-100 ps edges, 2 ns after ``pi_clk``.
+alone for 1.5 us into periodic steady state, with each gate line loaded by
+0.18 pF in place of the array and each triangle and gate line started where
+the running loop has it at the reset's release. The main run then starts
+from the state that the pre-run reached: the triangles, the gate lines,
+both switch drains of every pump, the divider's latches, vbn, vbp, vcm and
+vgate are carried over, and the divider runs on without a reset. clk200
+rises 0.1 ns after every multiple of 5 ns, so the divider is quiet at the
+restart. Only the array, the squarer, the slicer and the logic start in
+the main run. ``interp_settle`` holds code 0 for 1.5 us and reads the
+phase's drift after 0.1 us (R7 and R18 of the design review). The tone
+enters through 1 kOhm a side and starts at a rising zero crossing, clk200
+enters through 50 Ohm with 50 ps edges, and the logic's line drivers are
+d_cosim bridges on ``vddd`` with 100 ps edges, 2 ns after ``pi_clk``, the
+late end of the window of 1 to 2 ns in which the flow must deliver them.
 
 The acquire and tracking runs are sized to their windows. A run stops at
 set times, finds in its code record the cycle whose change is first not a
@@ -235,6 +320,24 @@ one before the next code.
 
 3.1 Simulation cost
 ------------------------------------------------------------------------------
+
+The CI run of 6a105ab (``.ci/run`` on a clean clone, 8 cores, schematic)
+took 37 min 14 s of wall time and 177.0 CPU minutes (the ``times`` line:
+176 min 37 s of user and 26 s of system time for the children), while
+lower-priority design runs shared the machine. Its benches took 41.1 CPU
+minutes (acquire, 3 runs), 66.0 (interpolator, 8 runs) and 70.4 (tracking,
+3 runs), each run's own elapsed time. Against the CI run of 3b6628f below,
+the interpolator runs grew from 40.3 to 66.0 minutes and the acquisitions
+from 22.7 to 41.1: the squarer holds 25 MOS in place of 14, the bench's
+pre-run carries more nodes, and the loop's lock moved, so the acquisitions
+and the tracking searches run longer. The whole-loop rate from the
+acquisitions is about 6.5 CPU s a 10 ns cycle (13.7 CPU minutes a run for
+the pre-run and about 110 cycles), an estimate from the runs' elapsed
+times. The interpolator bench is 36 minutes over its share of the plan,
+and the tracking bench's spare 19.6 minutes does not pay for it, but the
+whole run stays inside the budget of 200 CPU and 45 wall minutes.
+
+The earlier figures follow.
 
 The cost of a run follows its MOS count, because ngspice spends nearly all
 its time loading device equations. The segmented array cut the array from

@@ -36,6 +36,16 @@ named.
     fault is a one-node-off slip instead, which clamps ncore to ground and
     never starts at any corner.
 
+1.6 Pump kicks on the bias lines
+    Each pump's source and sink gates sit on vbp and vbn, and their drains
+    swing by several hundred mV at every switch. In the pre-run of the
+    interpolator bench vbn rippled by 17.2 mV and vbp by 24.8 mV peak to
+    peak, and with the array's tail gates on vbn as well vbn rippled by
+    6.6 mV. The pumps' balance follows the ripple, so the triangles' means
+    depended on what else hangs on vbn. 2.4 pF of cap_cmim on each line
+    brings the ripple to 5.5 and 11.6 mV in the pre-run and 3.7 mV on vbn
+    with the array (bench runs at typical).
+
 2. Charge pumps
 ================================================================================
 
@@ -212,6 +222,43 @@ named.
     deck, whose search run is the first pass of its loop over delays, and
     once in the acquire deck.
 
+4.15 Main run began in the middle of a clk200 edge
+    The pre-run's values were read at 1.5 us, in the middle of a rising
+    clk200 edge, and the main run then held the divider in reset, whose
+    state is the one after that edge. ``ph0`` and ``ph2`` switched 0.3 ns
+    early, and 1 ns into the main run ``tri0`` and ``tri2`` stood 10 and
+    21 mV from the pre-run's course (note 4.1 had assumed the reset state
+    to be the running state there). clk200 now rises 0.1 ns after each
+    multiple of 5 ns, so the divider is quiet at the restart, and the main
+    run never resets it. The divider's latches, both drains of each pump's
+    switches, vbn, vbp, vcm and vgate are carried over with the triangles
+    and gate lines. The shift moves every lock by about 2.5 codes (acquire
+    at typical: final code 35.3 in place of 37.5).
+
+4.16 meas avg reads past the end of its window
+    ngspice's ``meas avg`` ends its window on the next time point, not at
+    ``to``: over a 10 ns window of a triangle it read 0.5058 instead of
+    0.5004 (check deck). With 0.2 ns steps a gate line's cycle mean moves by
+    up to 2 mV, which was the size of every step that ``interp_signs`` had
+    read (0.7 to 2.4 mV). Cycle means now come from ``integ`` and two
+    ``find`` measures.
+
+4.17 Pre-run started half a triangle from its course
+    The triangles and gate lines started at their mean levels, 0.1 V from
+    where the running loop has them, and with 200 kOhm of gate bias their
+    means settle through the coupling with a time constant of about
+    0.34 us. At 1.5 us the pre-run's ``tri0 - tri2`` was still moving by
+    0.6 mV a half microsecond. Each triangle and gate line now starts where
+    the running loop has it at the reset's release. With 25 kOhm of gate
+    bias (note 6.3) the slowest mode is the pumps' leak, about 0.21 us, and
+    the 1.5 us pre-run leaves well under 0.1 mV of a 20 mV start error.
+
+4.18 A loop variable overwrote the code vector
+    ``let code = ...`` in a measurement loop replaced the simulated
+    ``v(code)`` vector, and the later reads of the code in force returned
+    the loop's value. Loop variables in the interpolator decks are named
+    ``held``.
+
 5. Loop
 ================================================================================
 
@@ -225,38 +272,110 @@ named.
     bench shows the fine steps beginning by cycle 12 within 1 LSB of the
     tone, from presets 8 codes either side at 8 lock positions.
 
-5.2 Slow drift after the start of a whole-loop run (open)
-    In the tracking runs at slow_cold the code rises by about 3 codes over
-    the 52 cycles of the runs in quadrants 0 to 2, while the run at 8.1 ns
-    (quadrant 3) holds still. The acquisition at typical drifts by about
-    1 code between cycles 70 and 112. A common drift largely cancels in the
-    tracking error, which subtracts the zero-delay run, but it moves each
-    run's average with the cycle at which its window starts. The time
-    constant, several hundred ns, matches the gate-line coupling (230 ns)
-    more than any bias node (35 ns or less). The interpolator alone shows
-    the same drift at a constant code. ``interp_settle`` holds code 0 for
-    1.5 us and its phase falls by 82 ps (2.1 LSB) after 0.1 us, with a time
-    constant of about 250 ns (bench run at typical). The pre-run that sets
-    the gate lines' starting values loads them with a fixed capacitor in
-    place of the array, whose gate and neutralisation capacitance it leaves
-    out, which is the first suspect. The interpolator bench reads this drift
-    too, because it steps its codes in time.
+5.2 Slow drift after the start of a whole-loop run
+    In the tracking runs at slow_cold the code rose by about 3 codes over
+    the 52 cycles of the runs, and ``interp_settle`` read 2.1 LSB of drift
+    at typical with a time constant of about 250 ns. The pre-run's fixed
+    0.18 pF gate load, the first suspect, is close to the array's: the
+    triangles and gate lines keep their swing across the restart, and the
+    pre-run's triangle means move by 0.55 mV from 0.14 to 0.22 pF. The
+    drift had four measured causes instead: the restart inside a clk200
+    edge with the divider reset (note 4.15), the pre-run's own start
+    (note 4.17), the squarer's kick on the pumps' bias (note 6.4) and the
+    gate bias that kept each code's charge for several hundred ns
+    (note 6.3). With all four fixed ``interp_settle`` reads 0.133 LSB at typical (aim 0.1) and 0.049
+    LSB at slow_cold (bench runs of 6a105ab's netlist), and
+    the tracking error 1.45 LSB at slow_cold (3.29 before) and 1.75 LSB at
+    fast_hot (CI run of 6a105ab). At typical one tracking run of that CI
+    run lost a preset bit at the load and locked 64 LSB away; the others
+    read 0.28 LSB.
 
 6. Interpolator
 ================================================================================
 
-6.1 INL at slow_cold over the limit with the loop's code timing (open)
-    With codes and signs applied 2 ns after a ``pi_clk`` edge through
-    ``kitap_ctrl``, as the loop applies them, the interpolator bench reads
-    4.83 LSB at slow_cold, against 2.46 LSB for the earlier bench that
-    changed its codes 1 ns after the clk200 grid. The unsegmented array in
-    the new fixture reads 4.80 LSB, so the segments are not the cause. Each
-    sign swap leaves 15 to 20 mV on the pump triangles and the gate lines,
-    decaying over 100 to 200 ns, and its size and sign depend on the
-    instant of the swap. A relative tolerance of 1e-4 lowers the figure to
-    4.30 LSB, so integration accuracy accounts for about 0.5 LSB of it. The
-    fix to try is the fallback of review finding R8, a swap at the crossing
-    of the channel's triangles, retimed by ``ph0`` and ``ph1``. The steady
-    state drift of note 5.2 adds to the error, because the bench steps its
-    codes in time.
+6.1 INL at slow_cold over the limit with the loop's code timing
+    With the signs swapped ahead of the coupling capacitors and applied
+    2 ns after a ``pi_clk`` edge, the interpolator bench read 4.83 LSB at
+    slow_cold. Each swap left 5 to 16 mV on the gate lines, decaying over
+    100 to 200 ns. The signs are now set at the array's drains (design,
+    section 2.3), and the gate lines' cycle means move by at most 0.06 mV at typical and 0.10 mV at slow_cold across
+    a sign change (``interp_signs``). The INL at slow_cold is now 0.70 LSB (CI run of 6a105ab).
 
+6.2 Commutator switches left 51 mV of margin at fast_hot
+    With 6 um switches the in-phase pair of the first coarse cell, carrying
+    the whole channel at the triangle's peak, stood 50.8 mV above its
+    saturation voltage at fast_hot (``interp_headroom``), half the 0.1 V
+    that the plan asks. The switches are 10 um, which gives 103.8 mV there
+    and moves the output pole from 0.441 to 0.455 ns at typical.
+
+6.3 Every code step left charge on the gate lines
+    Turning a segment's pairs on or off moves their sources by several
+    hundred mV, and their gate capacitance puts a few fC on the gate lines.
+    Through 200 kOhm of gate bias the residue lasted several hundred ns.
+    At slow_cold the gate lines' common mode swung by 20 mV with the
+    channel's weight, their differential means moved by up to 3 mV over a
+    sweep, and holding each code 40 ns instead of 20 ns moved codes by up
+    to 0.6 LSB. The gate bias is now 25 kOhm, where the codes move by
+    0.14 LSB. At 50 and 33 kOhm they still moved by 0.26 and 0.23 LSB
+    (design, section 2.3).
+
+6.4 The squarer's tails kicked the pumps' bias
+    The squarer's tails switch with ``pi_clk``, and their gate kicks on
+    vbn reached the pumps' sinks at the crossing's phase. With the array
+    and the squarer attached to the pre-run at code 0, ``tri0 - tri2``
+    moved from 5.66 to 3.44 mV and ``tri1 - tri3`` from -0.87 to 1.75 mV.
+    An ideal copy of vbn for the squarer removed the shift (5.96 and
+    -0.90 mV), and a buffered squarer input did not (3.47 and 1.74 mV).
+    The squarer's tails now sit behind 100 kOhm and 1 pF, which gives 5.93
+    and -0.93 mV (bench runs at typical with the earlier squarer).
+
+7. Squarer
+================================================================================
+
+7.1 A ratioed stage set the squarer's delay under mismatch
+    The earlier squarer's second stage compared a 0.5 um PMOS against a
+    fixed NMOS sink. Its delay spread over the 32 codes was 23 to 98 ps in
+    mismatch samples and reached 296 ps in one slow_cold sample, which read
+    6.51 LSB of INL. The new squarer has three differential stages and a
+    double-mirror stage whose output swings rail to rail, so no single-ended
+    threshold sets the edge (design, section 2.3).
+
+7.2 Lag ahead of the decision turned into code-dependent delay
+    The sum's slope bends within 0.3 ns of the crossing near a quadrant
+    edge, so any linear lag ahead of the decision moves the edge with the
+    code (about 8, 17 and 45 ps at 0.2, 0.3 and 0.5 ns of lag on the
+    squarer_delay bench). A symmetric-mirror output stage after a gain of
+    4 to 10 made the slow code-0 slope late by 15 to 27 ps. The third stage
+    carries a lead, 12 fF across its split sources, which cancels the lag
+    of the first two stages at all three corners.
+
+7.3 The delay spread stays above 20 ps in some samples
+    An offset of V mV moves the code-0 edge by about 4.7 V ps against the
+    others, and the squarer's input offset sigma is 3.86 mV (mean 1.43 mV,
+    30 fixed-seed samples of ``squarer_offset`` at typical). The spread
+    was 15.9 to 30.2 ps over the corners and 17.9 to 38.7 ps over the five
+    typical samples (interpolator bench runs with 50 kOhm of gate bias).
+    Three attempts were recorded: two or three resistive stages without a
+    lead (20 to 30 ps at typical within the current budget), a cascoded
+    input stage (no headroom at 1.08 V, gain 1.8), and the lead stage.
+    Under 20 ps in every sample would need an offset sigma near 1 mV, about
+    30 um^2 of input pair (some 200 fF on each summing line) or more
+    current than the 400 uA budget leaves.
+
+7.4 Bench faults met on the squarer
+    Junction areas written as ``{w*0.29}`` gave square millimetres and
+    froze the circuit, so areas are written in pF units. ``.param`` lines in
+    ``.if`` branches all took effect, the last one winning, so the
+    squarer_delay bench picks its corner values with one function of
+    ``vdd``. ``signoff sim --samples`` starts every sample at once, so
+    sample runs on a shared machine take ``-j 2``.
+
+7.5 Interpolator run that read a code's edge one code late
+    In one whole sign-off run on a loaded machine the interpolator's
+    slow_cold run and two typical samples read the same edge for two
+    successive codes at a few points and then jumped ahead, and read 8.6
+    to 9.5 LSB. The same deck and netlist read 0.51 LSB in a separate run
+    at slow_cold with no such repeat. The runs used the earlier squarer,
+    and no run of the new squarer has shown a repeat. The cause is not
+    found. The interpolator's ``edges.txt`` holds every edge and its code,
+    and a repeat shows there as two codes with one phase.

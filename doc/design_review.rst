@@ -27,7 +27,8 @@ that made them.
      - Every unit owns two pairs and steers one unit current into one of them
      - ``interp_quadrant`` (codes 0 to 64 in steps of 4, crossing error
        against k, aim 0.9 LSB): 0.87 LSB at typical on the segmented array
-       (bench run). Not run at slow_cold
+       with the signs ahead of the coupling (bench run). With the signs at
+       the drains: 0.60 LSB at typical and 0.62 LSB at slow_cold (bench runs of 6a105ab's netlist)
    * - R2
      - Without a stated phase order, ph1 could lead ph0 and the loop locks on
        the falling crossing
@@ -88,16 +89,21 @@ that made them.
      - Every whole-loop and interpolator bench first runs bias, quadgen and
        pi_input into periodic steady state and starts from those values
      - ``interp_settle`` (code 0 for 1.5 us, drift after 0.1 us, aim 0.1
-       LSB): 2.13 LSB at typical on the segmented array (bench run), a listed
-       miss. The phase drifts by 82 ps with a time constant near that of the
-       gate-line coupling (design note 5.2)
+       LSB): 2.13 LSB at typical on the segmented array (bench run). The
+       restart lost the divider's phase and every node but the triangles and
+       gate lines (design notes 4.15 to 4.17), and the squarer's tails and
+       the array moved the pumps' bias (notes 1.6 and 6.4). With the whole
+       pre-run state carried over: 0.133 LSB at typical, a listed miss of the 0.1 LSB aim, and 0.049 LSB at slow_cold (bench runs of 6a105ab's netlist). With the 3 us pre-run of an earlier cut the typical run read 0.064 LSB
    * - R8
      - Selectors behind the coupling capacitors shared gate charge between
        phases, 0.9 to 1.6 LSB in a sweep
      - Degrades rows 2 and 3
-     - Two polarity swaps ahead of the coupling capacitors
+     - Each gate line stays on its own triangle, and a commutator of four
+       PMOS switches on each channel's drain lines sets its sign, so no
+       sign change moves gate charge
      - ``interp_sweep`` (56 to 120 and back, aim 0.2 LSB): 1.17 LSB at
-       typical on the segmented array (bench run), a listed miss
+       typical with the swaps ahead of the coupling (bench run). With the
+       drain commutators: 0.067 LSB at typical (bench run)
    * - R9
      - CI time underestimated at 1.5 to 7 CPU seconds a cycle
      - CI time
@@ -143,8 +149,10 @@ following table gives each, with its state in this design.
        same tone locks 128 codes away
      - ``ph0`` leaves ``kitap_core`` as a port, to be the light source's
        modulation clock, so the tone moves with the divider's phase
-     - Port in place; the whole-loop run with a later reset release is not
-       made yet and stands in the pending list (``reset_phase_repeat``)
+     - Port in place. ``reset_phase`` runs the whole loop twice from a
+       preset of code 40, the second time with the reset, the tone and
+       load released 5 ns later, and compares the two codes averaged over
+       32 cycles (aim 0.5 LSB): both runs lock at 21.469, a difference of 0 LSB, with the triangles' and gate lines' differential means moving by at most 0.14 mV over the window (bench run at typical, outside CI, so the pending entry is removed)
    * - S2
      - Fine steps were never left, so a tone arriving after the third reversal
        took 384 cycles with the lock flag high
@@ -159,16 +167,20 @@ following table gives each, with its state in this design.
      - ``coarse_select``, ``fine_select``, ``neg_a`` and ``neg_b`` come from
        flip-flops loaded with the decoded next code; the co-simulation gives
        them 2 ns after pi_clk
-     - Fixed in ``kitap_ctrl`` and ``benches/kitap_loop.inc``; the 2 ns
-       constraint in the logic's flow waits for the flow
+     - Fixed in ``kitap_ctrl`` and ``benches/kitap_loop.inc``. With the
+       sign at the drains a change must also land late enough that the
+       summing lines have left their crossing: the lines change between
+       1 ns and 2 ns after ``pi_clk``'s rising edge at every corner, a
+       minimum and a maximum output delay in the logic's flow, which waits
+       for the flow (R16). The co-simulation gives them at 2 ns
    * - S4
      - Row 2 was never measured with the extracted array among the real
        triangle path, so layout coupling could hide
      - The interpolator bench will run with the extracted pi_array among the
        schematic bias, quadgen, pi_input and squarer, at every corner and
        with mismatch
-     - Not built yet: pi_array is not drawn, so rows 2 stand in the pending
-       list
+     - Not built yet: pi_array is not drawn, so rows 2 are judged on the
+       schematic array until it is
 
 3. Review of the segmented array
 ================================================================================
@@ -215,3 +227,68 @@ are not made.
        build compares its ports with ``tests/cases/cosim_ports.txt``: both
        pass
 
+4. Review of the sign at the drains
+================================================================================
+
+A third review found that the interpolator remembered its past codes. With
+the signs swapped ahead of the coupling capacitors, each sign change stepped
+the gate lines' differential cycle mean by 5 to 16 mV, and the benches'
+restart left the triangles unsettled. The plan therefore fixes each gate
+line to its own triangle, sets the sign with a drain commutator and carries
+the pre-run's charge-holding nodes across the restart. The following table
+gives the five findings, each with its fix and the run that covers it
+(schematic runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R14
+     - A commutator sized for 30 mV of drop needs switches about 40 um
+       wide, which take the output pole from 0.35 to about 0.82 ns
+     - Degrades rows 2 and 3
+     - Each switch carries one side's share and is sized for the least
+       added delay that keeps every conducting pair 0.1 V above its
+       saturation voltage
+     - ``interp_headroom`` (``--schematic`` bench runs): smallest margin
+       368.2 mV at slow_cold and 117.2 mV at fast_hot over the codes of the run, with the commutator dropping 47.4 and 125.5 mV. The switches are 10 um (6 um left 50.8 mV at
+       fast_hot). ``array_weights``: output pole 0.455 ns at typical and
+       0.499 ns at slow_cold (bench runs)
+   * - R15
+     - A unit pair's offset flips with its channel's sign, about 0.4 LSB
+       sigma a code
+     - Degrades rows 2 and 3 with mismatch
+     - Each mismatch sample prints its two channels' offsets, referred to
+       the gate lines
+     - ``interpolator`` prints ``channel_a_offset_mv`` and
+       ``channel_b_offset_mv``: without mismatch 0.09 and 0.05 mV at typical, in the five typical samples -1.94 to 1.77 mV (channel a) and -1.11 to 2.92 mV (channel b), with INL of 1.00 to 1.60 LSB (CI run of 6a105ab). The same five samples at slow_cold read -2.00 to 1.69 mV and -1.49 to 2.75 mV, with INL of 0.97 to 1.71 LSB and squarer delay spreads of 27.8 to 36.7 ps (bench run outside CI)
+   * - R16
+     - A sign change moves each drain line to the other summing line, and
+       logic that delivers the lines early leaves the output near zero,
+       where the squarer may give a second edge
+     - Degrades rows 1 and 3 in some parts
+     - The control lines change between 1 and 2 ns after ``pi_clk``'s
+       rising edge, constrained by the flow at both ends. The drain lines
+       are shorted during the change only if what is left at 1 ns lies
+       within three sigma of the squarer's offset
+     - ``interp_signs`` with the bridges at 1 ns (``--at
+       control_delay=1n``, bench run at typical): 65 rising crossings of ``pi_clk`` for 65 cycles, no added edge, and the summing lines no nearer zero than 21.6 mV within 1 ns of a sign change, against three sigma of the squarer's offset of 11.6 mV. At slow_cold with the lines at 2 ns they came within 3.7 mV (bench run), so the rule calls for the short there, which is not built yet and stands in the pending list (``drain_short``)
+   * - R17
+     - A 2-LSB step across a boundary carries one unit through the flip
+     - Wording
+     - The plan states that a sign change carries at most one unit in the
+       loop
+     - None needed; the rule is restated in the design (section 2.3)
+   * - R18
+     - Carrying every node across the restart would put the whole loop
+       into the pre-run
+     - CI time
+     - Only the pre-run's own circuit is carried over, and every node of
+       the main run alone must settle within 20 ns
+     - ``interp_settle`` (code 0 for 1.5 us, drift after 0.1 us, aim 0.1
+       LSB): 0.133 LSB at typical (a listed miss) and 0.049 LSB at slow_cold (bench runs of 6a105ab's netlist), see R7

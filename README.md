@@ -21,27 +21,27 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 3b6628f (`signoff run signoff/kitap.toml`, 8 cores). That run ended SIGNOFF OPEN in 24 min 15 s of wall time and 119.5 CPU minutes, with all 39 Tcl tests passing.
+All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 6a105ab (`signoff run signoff/kitap.toml`, 8 cores). That run ended SIGNOFF FAIL on rows 3 at typical (below) in 37 min 14 s of wall time and 177.0 CPU minutes, with all 39 Tcl tests passing. The two rows now stand in `signoff/pending`; CI has not been run again since.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| 1. Lock from 96 or more codes away | 120 cycles | 64 (from 109.5) | 70 (from 123.4) | 60 (from 103.5) | CI run, acquire |
+| 1. Lock from 96 or more codes away | 120 cycles | 72 (from 127.5) | 67 (from 112.5) | 68 (from 119.5) | CI run, acquire |
 | Whole loop locks (function rows) | 1 | 1 | 1 | 1 | CI run, acquire |
-| 2. Interpolator INL, 32 codes | 3 LSB | 1.79 | 4.83 (unmet) | 1.33 | CI run, interpolator |
-| 2. INL with mismatch, 5 samples | 3 LSB | 7.48 worst (2.99 to 7.48, unmet) | | | CI run, interpolator |
-| 3. Locked-phase error | 4 LSB | 0.58 | 3.29 | 1.34 | CI run, tracking |
-| 3. Start of a tracking run from its lock | 8 LSB | 3.69 | 5.84 | 4.59 | CI run, tracking |
-| 4. Phase-offset sigma, 30 samples | 2 LSB | 1.52 | | | CI run, slicer_offset |
+| 2. Interpolator INL, 32 codes (schematic) | 3 LSB | 0.75 | 0.70 | 1.23 | CI run, interpolator |
+| 2. INL with mismatch, 5 samples (schematic) | 3 LSB | 1.60 worst (1.00 to 1.60) | | | CI run, interpolator |
+| 3. Locked-phase error | 4 LSB | 64.36 (unmet: one run lost a preset bit; 0.28 in the others) | 1.45 | 1.75 | CI run, tracking |
+| 3. Start of a tracking run from its lock | 8 LSB | 67.5 (unmet, same run; 3.5 in the others) | 4.53 | 2.53 | CI run, tracking |
+| 4. Phase-offset sigma, 30 samples | 2 LSB | 1.16 | | | CI run, slicer_offset |
 | 5. Code wander at 20 dB SNR | 2 LSB | not built (model) | | | |
-| 6. Analog supply current in lock | 1.2 mA | 0.654 | | | CI run, tracking |
+| 6. Analog supply current in lock | 1.2 mA | 0.632 | | | CI run, tracking |
 | 7. Model against transistors | 2 LSB | not built (model) | | | |
-| Bias start-up | 200 ns | 47.3 | 63.2 | 37.5 | CI run, startup |
+| Bias start-up | 200 ns | 46.5 | 61.8 | 37.0 | CI run, startup |
 
-Rows 2 are the extracted array's, so they stay in `signoff/pending` until pi_array is drawn, and the schematic figures above stand in. Every row not met and every part not built yet is listed in `signoff/pending` with its reason. The acquisition at typical from the CI run is plotted below (`doc/acquire_typical.png`, made by `scripts/demo.tcl` from that run's record).
+Rows 2 are the extracted array's. Until pi_array is drawn they are judged on the schematic array, and both figures above are schematic. Every row not met and every part not built yet is listed in `signoff/pending` with its reason. The acquisition at typical from the CI run of 6a105ab is plotted below (`doc/acquire_typical.png`, made by `scripts/demo.tcl` from that run's record).
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-The whole loop with the segmented array costs 3.7 to 4.3 CPU seconds a 10 ns cycle with damped trapezoidal integration (CI run). Each acquire and tracking run stops once the cycles that its figures need are in. In the CI run the three tracking corners took 50.9 CPU minutes, the three acquisitions 22.7 and the eight interpolator runs 40.3; the tracking bench, 17 minutes a corner, is the longest path. The whole CI is held to 200 CPU minutes and 45 minutes of wall time on 8 cores, so that it fits CI's 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured (`doc/design.rst`, section 3.1).
+In the CI run the three acquisitions took 41.1 CPU minutes, the eight interpolator runs 66.0 and the three tracking corners 70.4 (each run's own elapsed time, one thread). The interpolator runs are 36 minutes over their 30-minute share, which the tracking bench's spare 19.6 minutes does not cover, and the whole run stays inside the budget of 200 CPU minutes and 45 minutes of wall time on 8 cores, so that it fits CI's 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured (`doc/design.rst`, section 3.1).
 
 ## Use
 
