@@ -29,7 +29,7 @@ All figures are from schematic simulations, because no block is drawn yet. Unles
 | Whole loop locks (function rows) | 1 | 1 | 1 | 1 | CI run, acquire |
 | 2. Interpolator INL, 32 codes (schematic) | 3 LSB | 0.75 | 0.70 | 1.23 | CI run, interpolator |
 | 2. INL with mismatch, 5 samples (schematic) | 3 LSB | 1.60 worst (1.00 to 1.60) | | | CI run, interpolator |
-| 3. Locked-phase error | 4 LSB | 64.36 (unmet: one run lost a preset bit; 0.28 in the others) | 1.45 | 1.75 | CI run, tracking |
+| 3. Locked-phase error | 4 LSB | 64.36 (unmet: one run started from 168 for its preset 232; 0.28 in the others) | 1.45 | 1.75 | CI run, tracking |
 | 3. Start of a tracking run from its lock | 8 LSB | 67.5 (unmet, same run; 3.5 in the others) | 4.53 | 2.53 | CI run, tracking |
 | 4. Phase-offset sigma, 30 samples | 2 LSB | 1.16 | | | CI run, slicer_offset |
 | 5. Code wander at 20 dB SNR | 2 LSB | not built (model) | | | |
