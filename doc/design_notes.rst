@@ -287,7 +287,8 @@ named.
     LSB at slow_cold (bench runs of 6a105ab's netlist), and
     the tracking error 1.45 LSB at slow_cold (3.29 before) and 1.75 LSB at
     fast_hot (CI run of 6a105ab). At typical one tracking run of that CI
-    run lost a preset bit at the load and locked 64 LSB away; the others
+    run started from code 168 for its preset 232 (bit 6 clear) and locked
+    64 LSB away; the others
     read 0.28 LSB.
 
 6. Interpolator
