@@ -299,8 +299,10 @@ named.
     2 ns after a ``pi_clk`` edge, the interpolator bench read 4.83 LSB at
     slow_cold. Each swap left 5 to 16 mV on the gate lines, decaying over
     100 to 200 ns. The signs are now set at the array's drains (design,
-    section 2.3), and the gate lines' cycle means move by at most 0.06 mV at typical and 0.10 mV at slow_cold across
-    a sign change (``interp_signs``). The INL at slow_cold is now 0.70 LSB (CI run of 6a105ab).
+    section 2.3), and the gate lines' cycle means move by at most 0.06 mV
+    at typical and 0.10 mV at slow_cold across a sign change
+    (``interp_signs``, schematic bench runs). The INL at slow_cold is now
+    0.70 LSB (CI run of 6a105ab, schematic).
 
 6.2 Commutator switches left 51 mV of margin at fast_hot
     With 6 um switches the in-phase pair of the first coarse cell, carrying
@@ -356,10 +358,10 @@ named.
     30 fixed-seed samples of ``squarer_offset`` at typical). The spread
     was 15.9 to 30.2 ps over the corners and 17.9 to 38.7 ps over the five
     typical samples (interpolator bench runs with 50 kOhm of gate bias).
-    Three attempts were recorded: two or three resistive stages without a
-    lead (20 to 30 ps at typical within the current budget), a cascoded
-    input stage (no headroom at 1.08 V, gain 1.8), and the lead stage.
-    Under 20 ps in every sample would need an offset sigma near 1 mV, about
+    Two or three resistive stages without a lead read 20 to 30 ps at
+    typical within the current budget. A cascoded input stage has no
+    headroom at 1.08 V, where its gain falls to 1.8. The lead stage reads
+    the figures above. Under 20 ps in every sample would need an offset sigma near 1 mV, about
     30 um^2 of input pair (some 200 fF on each summing line) or more
     current than the 400 uA budget leaves.
 
