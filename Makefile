@@ -15,16 +15,28 @@ all: cosim
 # Integrator for d_cosim
 # ==============================================================================
 
-# vlnggen names its library after the first source ending in .v, so the
-# wrapper is linked in under that name
-$(COSIM): rtl/kitap_ctrl.sv rtl/kitap_ctrl_cosim.sv
+# The integrator is Verilated into a static library and linked with the
+# benches' own d_cosim shim (benches/kitap_ctrl_cosim.cpp), which includes
+# ngspice's interface headers from the installed ngspice. The build prints
+# the ports that the shim addresses (cosim_ports.txt).
+VERILATOR_ROOT := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+NGSPICE_SRC    := $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
+COSIM_OBJ      := build/cosim/obj
+COSIM_FLAGS    := -fpic -Os -faligned-new -DVERILATOR=1 -DVM_COVERAGE=0 -DVM_SC=0 \
+                  -DVM_TIMING=0 -DVM_TRACE=0 -DVM_TRACE_FST=0 -DVM_TRACE_VCD=0 -DVM_TRACE_SAIF=0
+
+$(COSIM): rtl/kitap_ctrl.sv rtl/kitap_ctrl_cosim.sv benches/kitap_ctrl_cosim.cpp
 	rm -rf build/cosim && mkdir -p build/cosim
-	ln -s ../../rtl/kitap_ctrl_cosim.sv build/cosim/kitap_ctrl_cosim.v
-	cd build/cosim && ngspice vlnggen -- --top-module kitap_ctrl_cosim \
-		../../rtl/kitap_ctrl.sv kitap_ctrl_cosim.v > vlnggen.log 2>&1
-	test -f $(COSIM) || { tail -20 build/cosim/vlnggen.log; exit 1; }
-	grep -h VL_DATA build/cosim/kitap_ctrl_cosim_obj_dir/inputs.h \
-		build/cosim/kitap_ctrl_cosim_obj_dir/outputs.h > build/cosim/cosim_ports.txt
+	test -f $(NGSPICE_SRC)/ngspice/cosim.h || { echo "missing: $(NGSPICE_SRC)/ngspice/cosim.h"; exit 1; }
+	verilator --cc --build -j 1 --Mdir $(COSIM_OBJ) --prefix Vkitap_ctrl_cosim \
+		--top-module kitap_ctrl_cosim -CFLAGS -fpic \
+		rtl/kitap_ctrl.sv rtl/kitap_ctrl_cosim.sv > build/cosim/verilator.log 2>&1 \
+		|| { tail -20 build/cosim/verilator.log; exit 1; }
+	g++ -shared $(COSIM_FLAGS) -I$(COSIM_OBJ) -I$(VERILATOR_ROOT)/include \
+		-I$(VERILATOR_ROOT)/include/vltstd -I$(NGSPICE_SRC) \
+		benches/kitap_ctrl_cosim.cpp $(COSIM_OBJ)/libVkitap_ctrl_cosim.a \
+		$(COSIM_OBJ)/libverilated.a -pthread -latomic -o $(COSIM)
+	grep -h -E "VL_(IN|OUT)" $(COSIM_OBJ)/Vkitap_ctrl_cosim.h | tr -d ' ' > build/cosim/cosim_ports.txt
 	diff -u tests/cases/cosim_ports.txt build/cosim/cosim_ports.txt
 
 cosim: $(COSIM)

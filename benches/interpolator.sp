@@ -48,6 +48,7 @@ Vcode    code_src 0        pwl(0 0
 
 .csparam first={first}
 .csparam stop={change_at(32,248) + 12n}
+.csparam settle_from={control_delay}
 
 * ==============================================================================
 * Measurements
@@ -147,6 +148,42 @@ meas tran gate_swing pp gate_difference from=$&cycle_start to=$&cycle_end
 let channel_b_offset_mv = (mean[2] - mean[3])/2*gate_swing/sum_swing*1e3
 echo "channel_a_offset_mv = $&channel_a_offset_mv"
 echo "channel_b_offset_mv = $&channel_b_offset_mv"
+
+* Settled state. Each code holds the array for two whole periods, from
+* control_delay after its loading edge to control_delay after its settled
+* edge, and the cycle means of a slow node in the two differ by what the
+* code's start left unsettled. The largest change over the 32 codes is
+* printed for the triangles, the gate-line differences and the bias lines.
+foreach node tri0 tri1 tri2 tri3 vcm vgate vbn vbp
+  let slow_$node = integ(v($node))
+end
+let slow_ga = integ(v(xinterp.ga_p) - v(xinterp.ga_n))
+let slow_gb = integ(v(xinterp.gb_p) - v(xinterp.gb_n))
+let change_of = 0*vector(10)
+let n = 0
+foreach node tri0 tri1 tri2 tri3 ga gb vcm vgate vbn vbp
+  let k = 0
+  while k lt 32
+    let at2 = settled_time[k] + settle_from
+    let at1 = at2 - 10n
+    let at0 = at2 - 20n
+    meas tran level0 find slow_$node at=$&at0
+    meas tran level1 find slow_$node at=$&at1
+    meas tran level2 find slow_$node at=$&at2
+    let change = abs(level2 - 2*level1 + level0)/10n*1e3
+    if change gt change_of[n]
+      let change_of[n] = change
+    end
+    let k = k + 1
+  end
+  let n = n + 1
+end
+let settle_triangle_mv = vecmax(change_of[0,3])
+let settle_gate_mv = vecmax(change_of[4,5])
+let settle_bias_mv = vecmax(change_of[6,9])
+echo "settle_triangle_mv = $&settle_triangle_mv"
+echo "settle_gate_mv = $&settle_gate_mv"
+echo "settle_bias_mv = $&settle_bias_mv"
 
 * delay from code 0 to code 8
 let step8_ps = settled_phase[1] - settled_phase[0]

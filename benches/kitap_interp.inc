@@ -207,6 +207,7 @@ reset
 * main run, 0.1 us of settling before first
 save pi_clk code ph0 ph1 ph2 ph3 vinterp#branch tri0 tri1 tri2 tri3
 + xinterp.ga_p xinterp.ga_n xinterp.gb_p xinterp.gb_n xinterp.out_p xinterp.out_n
++ vcm vgate vbn vbp
 tran 0.2n $&stop
 
 * Every rising edge after first, each found 5 to 15 ns after the one before,

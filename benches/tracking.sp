@@ -46,6 +46,11 @@ let value = 0
 let step = 0
 let sum = 0
 let cycle = 0
+let change_of = 0*vector(10)
+let run_change = 0*vector(10)
+let settle_triangle_mv = 0
+let settle_gate_mv = 0
+let settle_bias_mv = 0
 
 * ==============================================================================
 * Pre-run to periodic steady state
@@ -119,6 +124,8 @@ foreach applied -1 0 1.3e-9 4.6e-9 8.1e-9
   reset
   delete all
   save pi_clk code vdd#branch
+  save xcore.tri0 xcore.tri1 xcore.tri2 xcore.tri3 xcore.vcm xcore.vgate xcore.vbn xcore.vbp
+  save xcore.xinterp.ga_p xcore.xinterp.ga_n xcore.xinterp.gb_p xcore.xinterp.gb_n
   let delay_ps = $applied * 1e12
   let recorded = 0
   let fine_from = -1
@@ -209,6 +216,36 @@ foreach applied -1 0 1.3e-9 4.6e-9 8.1e-9
       quit 1
     end
     echo "tracking run at $&delay_ps ps: $&recorded cycles, fine steps from cycle $&fine_from"
+
+    * Settled state: the cycle means of the slow nodes in the first and the
+    * last of the 32 averaged cycles, the largest change of each kind over
+    * the scored runs printed at the end
+    foreach node tri0 tri1 tri2 tri3 vcm vgate vbn vbp
+      let slow_$node = integ(v(xcore.$node))
+    end
+    let slow_ga = integ(v(xcore.xinterp.ga_p) - v(xcore.xinterp.ga_n))
+    let slow_gb = integ(v(xcore.xinterp.gb_p) - v(xcore.xinterp.gb_n))
+    let at0 = edges[fine_from + 8]
+    let at1 = at0 + period
+    let at3 = edges[fine_from + 39]
+    let at2 = at3 - period
+    let n = 0
+    foreach node tri0 tri1 tri2 tri3 ga gb vcm vgate vbn vbp
+      meas tran level0 find slow_$node at=$&at0
+      meas tran level1 find slow_$node at=$&at1
+      meas tran level2 find slow_$node at=$&at2
+      meas tran level3 find slow_$node at=$&at3
+      let change = abs(level3 - level2 - level1 + level0) / period * 1e3
+      let run_change[n] = change
+      if change > change_of[n]
+        let change_of[n] = change
+      end
+      let n = n + 1
+    end
+    let run_triangles = vecmax(run_change[0,3])
+    let run_gates = vecmax(run_change[4,5])
+    let run_bias = vecmax(run_change[6,9])
+    echo "settled state at $&delay_ps ps: triangles $&run_triangles mV, gate lines $&run_gates mV, bias lines $&run_bias mV"
   end
 
   * supply current over the averaged cycles, and the lock that places the
@@ -232,6 +269,13 @@ foreach applied -1 0 1.3e-9 4.6e-9 8.1e-9
   end
 
 end
+
+let settle_triangle_mv = vecmax(change_of[0,3])
+let settle_gate_mv = vecmax(change_of[4,5])
+let settle_bias_mv = vecmax(change_of[6,9])
+echo "settle_triangle_mv = $&settle_triangle_mv"
+echo "settle_gate_mv = $&settle_gate_mv"
+echo "settle_bias_mv = $&settle_bias_mv"
 .endc
 
 .end

@@ -230,7 +230,12 @@ retime the decision on the falling edge of ``pi_clk``.
 
 Every bench is a plain ngspice deck in ``benches/`` that ``signoff`` runs at
 the three corners of the following table, with the kit's corner models and
-the supply as ``{vdd}``. The integrator runs inside the deck through d_cosim.
+the supply as ``{vdd}``. The integrator runs inside the deck through d_cosim,
+Verilated into a library with the benches' own shim,
+``benches/kitap_ctrl_cosim.cpp``. Each instance of the integrator owns its
+Verilator context and model, and every step of the logic reports all 26
+outputs, so d_cosim posts each output that differs from what XSPICE holds
+(design note 4.19).
 
 ==========  =======  ======  =====  ==============
 Corner      Process  Supply  Temp   Passives
@@ -292,7 +297,14 @@ vgate are carried over, and the divider runs on without a reset. clk200
 rises 0.1 ns after every multiple of 5 ns, so the divider is quiet at the
 restart. Only the array, the squarer, the slicer and the logic start in
 the main run. ``interp_settle`` holds code 0 for 1.5 us and reads the
-phase's drift after 0.1 us (R7 and R18 of the design review). The tone
+phase's drift after 0.1 us (R7 and R18 of the design review). A figure
+read in time is only as good as the state it starts from, so the
+interpolator bench prints the largest change of a slow node's cycle mean
+between the two cycles that each code holds, and the tracking bench the
+change between the first and the last of each scored run's 32 averaged
+cycles, for the triangles (``settle_triangle_mv``), the gate-line
+differences (``settle_gate_mv``) and vbn, vbp, vcm and vgate
+(``settle_bias_mv``). The tone
 enters through 1 kOhm a side and starts at a rising zero crossing, clk200
 enters through 50 Ohm with 50 ps edges, and the logic's line drivers are
 d_cosim bridges on ``vddd`` with 100 ps edges, 2 ns after ``pi_clk``, the

@@ -259,6 +259,26 @@ named.
     the loop's value. Loop variables in the interpolator decks are named
     ``held``.
 
+4.19 A tracking run started from its preset less a high bit
+    In the CI run of 6a105ab the typical tracking run at 8.1 ns recorded
+    code 168 in its first cycle where its preset was 232 (bit 6 clear) and
+    locked 64 codes off. The same deck and netlist read correctly in bench
+    runs in other run folders. With the sample shim that ngspice installs
+    (``verilator_shim.cpp``, which vlnggen builds), a bench run of
+    1c72f99's netlist in the CI's own run folder
+    (``build/signoff/kitap``) recorded 14 for the preset 142 of its 4.6 ns
+    run (bit 7 clear), while a bench run of the same deck in another folder
+    read every preset. The fault moves with the heap's layout, and that
+    shim frees its Verilator context at the end of ``Cosim_setup`` while
+    the model still points at it, and reports only the bits that differ
+    from its own static record of the outputs, which every instance shares
+    and which outlives an ngspice reset (the library's unique symbols keep
+    it loaded). The integrator is now linked with the benches' own shim,
+    ``benches/kitap_ctrl_cosim.cpp``: each instance owns its context and
+    model, and every step reports all 26 outputs, of which d_cosim posts
+    those that differ from the values XSPICE holds. Note 7.5 is likely the
+    same fault.
+
 5. Loop
 ================================================================================
 
@@ -380,5 +400,8 @@ named.
     to 9.5 LSB. The same deck and netlist read 0.51 LSB in a separate run
     at slow_cold with no such repeat. The runs used the earlier squarer,
     and no run of the new squarer has shown a repeat. The cause is not
-    found. The interpolator's ``edges.txt`` holds every edge and its code,
-    and a repeat shows there as two codes with one phase.
+    shown; a control line lost as in note 4.19 would hold the array at
+    its earlier weight and give such a repeat, and the shim that note
+    describes removes that loss. The interpolator's
+    ``edges.txt`` holds every edge and its code, and a repeat shows there
+    as two codes with one phase.

@@ -277,7 +277,20 @@ gives the five findings, each with its fix and the run that covers it
        are shorted during the change only if what is left at 1 ns lies
        within three sigma of the squarer's offset
      - ``interp_signs`` with the bridges at 1 ns (``--at
-       control_delay=1n``, bench run at typical): 65 rising crossings of ``pi_clk`` for 65 cycles, no added edge, and the summing lines no nearer zero than 21.6 mV within 1 ns of a sign change, against three sigma of the squarer's offset of 11.6 mV. At slow_cold with the lines at 2 ns they came within 3.7 mV (bench run), so the rule calls for the short there, which is not built yet and stands in the pending list (``drain_short``)
+       control_delay=1n``, bench runs on the schematic): 65 rising crossings
+       of ``pi_clk`` for 65 cycles at each corner, so no added edge, and the
+       summing lines no nearer zero within 1 ns of a sign change than
+       21.6 mV at typical, 13.9 mV at slow_cold and 27.7 mV at fast_hot,
+       each above three sigma of the squarer's input offset (11.6 mV). By
+       the plan's rule the drain lines are not shorted during a sign
+       change. Five fixed-seed mismatch samples at slow_cold (seeds 1 to 5,
+       runs outside CI) read 8.7 to 16.2 mV at 1 ns and -3.9 to 7.5 mV with
+       the bridges at 2 ns, the late end of the window: in two samples the
+       summing lines pass through zero after the change, and no sample gave
+       an added edge at either delay (the dips' length was not measured).
+       Logic that delivers the control lines late at slow_cold therefore
+       has no added edge in these samples but not the margin that the rule
+       asks for at 1 ns
    * - R17
      - A 2-LSB step across a boundary carries one unit through the flip
      - Wording

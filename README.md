@@ -56,7 +56,7 @@ Two commands do all the set-up and checking.
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, tclsh with tcltest, gnuplot, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits. `signoff run` prints one verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, with its reason.
+The project needs these tools on the machine: ngspice 45 with d_cosim and its interface headers (`share/ngspice/scripts/src`), Verilator with g++, Icarus Verilog, tclsh with tcltest, gnuplot, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every figure against the specification's limits. `signoff run` prints one verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints, with its reason.
 
 ## Layout of the repository
 
@@ -64,7 +64,7 @@ The project needs these tools on the machine: ngspice 45 with d_cosim and `vlngg
 |---|---|
 | `spice/` | Leaf cells (kitap_bias, kitap_divider, kitap_chargepump, kitap_pi_input, kitap_pi_array, kitap_squarer, kitap_slicer, kitap_retime) and the parents kitap_quadgen, kitap_interp and kitap_core |
 | `rtl/` | kitap_ctrl and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a bench, the whole-loop fixture `kitap_loop.inc` and the interpolator fixture `kitap_interp.inc` |
+| `benches/` | ngspice decks, one a bench, the whole-loop fixture `kitap_loop.inc`, the interpolator fixture `kitap_interp.inc` and the integrator's d_cosim shim `kitap_ctrl_cosim.cpp` |
 | `scripts/` | Tcl measurements (circular code arithmetic, lock, tracking error, INL, flip point) and the demo plot |
 | `tests/` | tcltest cases, the integrator's Icarus bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
