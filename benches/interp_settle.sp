@@ -5,6 +5,13 @@ KITAP interpolator settling bench: code 0 held from the steady-state start
 
 .include $ROOT/benches/kitap_interp.inc
 
+* The fixture's relative tolerance of 1e-3 moves single edges by up to 5 ps
+* for one to three cycles at a time with the code held, more than the
+* 0.1 LSB (3.9 ps) that this bench resolves; 1e-4 reads the drift without
+* them in about half as long again (design note 4.20). The later option
+* wins.
+.option reltol=1e-4
+
 * ==============================================================================
 * Code schedule
 * ==============================================================================

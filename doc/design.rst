@@ -333,6 +333,21 @@ one before the next code.
 3.1 Simulation cost
 ------------------------------------------------------------------------------
 
+The CI run of ba17dcc (``.ci/run`` on a clean clone, 8 cores, schematic,
+an empty HOME) took 33 min 49 s of wall time and 163.9 CPU minutes (the
+``times`` line: 163 min 30.6 s of user and 20.9 s of system time for the
+children). Its benches took 40.4 CPU minutes (acquire, 3 runs), 66.1
+(interpolator, 8 runs) and 64.7 (tracking, 3 runs), each run's own elapsed
+time with the machine loaded by the other runs. The whole-loop rate is
+about 7.5 CPU s a 10 ns cycle in the acquisitions (789 to 846 s a run for
+the pre-run and 107 to 112 cycles) and about 5.5 CPU s in the tracking
+runs (1223 to 1340 s for the pre-run, a search of 30 to 33 cycles and four
+runs of 49 to 51), estimates from the runs' elapsed times. The
+interpolator runs are 36.1 minutes over their share of the plan; the
+tracking and acquire benches leave 34.9 minutes of their shares unused,
+which pays for all but 1.2 minutes of it, and the whole run stays inside
+the budget of 200 CPU and 45 wall minutes.
+
 The CI run of 6a105ab (``.ci/run`` on a clean clone, 8 cores, schematic)
 took 37 min 14 s of wall time and 177.0 CPU minutes (the ``times`` line:
 176 min 37 s of user and 26 s of system time for the children), while

@@ -276,8 +276,24 @@ named.
     it loaded). The integrator is now linked with the benches' own shim,
     ``benches/kitap_ctrl_cosim.cpp``: each instance owns its context and
     model, and every step reports all 26 outputs, of which d_cosim posts
-    those that differ from the values XSPICE holds. Note 7.5 is likely the
-    same fault.
+    those that differ from the values XSPICE holds. Built from this shim,
+    the same deck in the same run folder read every preset (142 for the
+    4.6 ns run). Note 7.5 is likely the same fault.
+
+4.20 Single edges moved by 5 ps with the code held
+    ``interp_settle`` read 0.133 LSB of drift at typical, over its 0.1 LSB
+    aim, while its edges had settled within 2 ps by 0.4 us: the figure came
+    from three bumps of 4 to 5 ps that lasted one to three cycles each
+    (near 620, 720 and 820 ns). neg_a, coarse_select0, fine_select0 and
+    the lock flag did not move in the run. With the fixture's trapezoidal integration at a relative tolerance
+    of 1e-4 the bumps are gone and the bench reads 0.059 LSB, in 21 to
+    23 minutes of wall time a corner against 14 to 15 (runs on a shared
+    machine); gear at 1e-3 read 0.067 LSB and put every edge 20 ps
+    later (bench runs of ba17dcc's netlist at typical). The bumps are the
+    integration's, so ``interp_settle`` now runs at 1e-4 and reads 0.059
+    LSB at typical and 0.074 LSB at slow_cold. The other interpolator
+    benches keep 1e-3 (note 4.13), where a single edge can carry such a
+    bump, 0.13 LSB in this run.
 
 5. Loop
 ================================================================================
@@ -303,13 +319,19 @@ named.
     edge with the divider reset (note 4.15), the pre-run's own start
     (note 4.17), the squarer's kick on the pumps' bias (note 6.4) and the
     gate bias that kept each code's charge for several hundred ns
-    (note 6.3). With all four fixed ``interp_settle`` reads 0.133 LSB at typical (aim 0.1) and 0.049
-    LSB at slow_cold (bench runs of 6a105ab's netlist), and
+    (note 6.3). With all four fixed ``interp_settle`` reads 0.059 LSB at
+    typical and 0.074 LSB at slow_cold (aim 0.1; bench runs of ba17dcc's
+    netlist at a tolerance of 1e-4, note 4.20), and
     the tracking error 1.45 LSB at slow_cold (3.29 before) and 1.75 LSB at
     fast_hot (CI run of 6a105ab). At typical one tracking run of that CI
     run started from code 168 for its preset 232 (bit 6 clear) and locked
-    64 LSB away; the others
-    read 0.28 LSB.
+    64 LSB away, a fault of the d_cosim shim (note 4.19). With the benches'
+    own shim the CI run of ba17dcc reads 0.36 LSB at typical, 1.45 LSB at
+    slow_cold and 1.75 LSB at fast_hot. Over the 32 averaged cycles of its
+    scored runs the triangles' cycle means moved by at most 0.71, 1.24 and
+    0.60 mV, the gate-line differences by at most 0.08, 0.23 and 0.09 mV
+    and vbn, vbp, vcm and vgate by at most 0.34, 0.31 and 0.16 mV (typical,
+    slow_cold, fast_hot; ``settle_*_mv`` of the same run).
 
 6. Interpolator
 ================================================================================

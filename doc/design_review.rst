@@ -93,7 +93,14 @@ that made them.
        restart lost the divider's phase and every node but the triangles and
        gate lines (design notes 4.15 to 4.17), and the squarer's tails and
        the array moved the pumps' bias (notes 1.6 and 6.4). With the whole
-       pre-run state carried over: 0.133 LSB at typical, a listed miss of the 0.1 LSB aim, and 0.049 LSB at slow_cold (bench runs of 6a105ab's netlist). With the 3 us pre-run of an earlier cut the typical run read 0.064 LSB
+       pre-run state carried over: 0.133 LSB at typical and 0.049 LSB at
+       slow_cold at the fixture's tolerance of 1e-3 (bench runs of 6a105ab's
+       and ba17dcc's netlists), the typical figure set by the integration's
+       bumps of single edges (design note 4.20). With the bench at a
+       tolerance of 1e-4: 0.059 LSB at typical and 0.074 LSB at slow_cold,
+       within the aim (``signoff sim ... interp_settle --corner
+       typical,slow_cold``, bench runs of ba17dcc's netlist). With the 3 us
+       pre-run of an earlier cut the typical run read 0.064 LSB
    * - R8
      - Selectors behind the coupling capacitors shared gate charge between
        phases, 0.9 to 1.6 LSB in a sweep
@@ -103,7 +110,8 @@ that made them.
        sign change moves gate charge
      - ``interp_sweep`` (56 to 120 and back, aim 0.2 LSB): 1.17 LSB at
        typical with the swaps ahead of the coupling (bench run). With the
-       drain commutators: 0.067 LSB at typical (bench run)
+       drain commutators: 0.067 LSB at typical (bench runs of 6a105ab and
+       of ba17dcc)
    * - R9
      - CI time underestimated at 1.5 to 7 CPU seconds a cycle
      - CI time
@@ -266,7 +274,7 @@ gives the five findings, each with its fix and the run that covers it
      - Each mismatch sample prints its two channels' offsets, referred to
        the gate lines
      - ``interpolator`` prints ``channel_a_offset_mv`` and
-       ``channel_b_offset_mv``: without mismatch 0.09 and 0.05 mV at typical, in the five typical samples -1.94 to 1.77 mV (channel a) and -1.11 to 2.92 mV (channel b), with INL of 1.00 to 1.60 LSB (CI run of 6a105ab). The same five samples at slow_cold read -2.00 to 1.69 mV and -1.49 to 2.75 mV, with INL of 0.97 to 1.71 LSB and squarer delay spreads of 27.8 to 36.7 ps (bench run outside CI)
+       ``channel_b_offset_mv``: without mismatch 0.09 and 0.05 mV at typical, in the five typical samples -1.94 to 1.77 mV (channel a) and -1.11 to 2.92 mV (channel b), with INL of 1.00 to 1.60 LSB (CI runs of 6a105ab and ba17dcc, equal figures). The same five samples at slow_cold read -2.00 to 1.69 mV and -1.49 to 2.75 mV, with INL of 0.97 to 1.71 LSB and squarer delay spreads of 27.8 to 36.7 ps (``signoff sim ... interpolator --corner slow_cold --samples 5``, a bench run of ba17dcc outside CI)
    * - R16
      - A sign change moves each drain line to the other summing line, and
        logic that delivers the lines early leaves the output near zero,
@@ -304,4 +312,13 @@ gives the five findings, each with its fix and the run that covers it
      - Only the pre-run's own circuit is carried over, and every node of
        the main run alone must settle within 20 ns
      - ``interp_settle`` (code 0 for 1.5 us, drift after 0.1 us, aim 0.1
-       LSB): 0.133 LSB at typical (a listed miss) and 0.049 LSB at slow_cold (bench runs of 6a105ab's netlist), see R7
+       LSB): 0.059 LSB at typical and 0.074 LSB at slow_cold with the
+       bench at a tolerance of 1e-4 (bench runs of ba17dcc's netlist); at
+       1e-3 the typical run read 0.133 LSB from the integration's bumps of
+       single edges (design note 4.20), see R7. In the CI run of ba17dcc the
+       interpolator bench's slow nodes moved between the two cycles of a
+       code by at most 2.09, 1.80 and 2.29 mV (triangles' cycle means),
+       0.23, 0.21 and 0.22 mV (gate-line differences) and 0.29, 0.27 and
+       0.35 mV (vbn, vbp, vcm, vgate) at typical, slow_cold and fast_hot
+       (``settle_*_mv``); the triangles still follow their channels' load,
+       and the gate-line differences pass 0.2 mV of it

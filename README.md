@@ -21,7 +21,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit 6a105ab (`signoff run signoff/kitap.toml`, 8 cores). That run ended SIGNOFF FAIL on rows 3 at typical (below) in 37 min 14 s of wall time and 177.0 CPU minutes, with all 39 Tcl tests passing. The two rows now stand in `signoff/pending`; CI has not been run again since.
+All figures are from schematic simulations, because no block is drawn yet. Unless a row says otherwise they come from the CI run, which is `.ci/run` on a clean clone of commit ba17dcc (`signoff run signoff/kitap.toml`, 8 cores, an empty HOME). That run ended SIGNOFF OPEN (exit 0), with only the rows of the model, the finished logic and the flow open, in 33 min 49 s of wall time and 163.9 CPU minutes (163 min 30.6 s of user and 20.9 s of system time), with all 39 Tcl tests passing. Later commits change only documents, the project's own rows of `signoff/pending` and the `interp_settle` bench, which CI does not run.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
@@ -29,19 +29,19 @@ All figures are from schematic simulations, because no block is drawn yet. Unles
 | Whole loop locks (function rows) | 1 | 1 | 1 | 1 | CI run, acquire |
 | 2. Interpolator INL, 32 codes (schematic) | 3 LSB | 0.75 | 0.70 | 1.23 | CI run, interpolator |
 | 2. INL with mismatch, 5 samples (schematic) | 3 LSB | 1.60 worst (1.00 to 1.60) | | | CI run, interpolator |
-| 3. Locked-phase error | 4 LSB | 64.36 (unmet: one run started from 168 for its preset 232; 0.28 in the others) | 1.45 | 1.75 | CI run, tracking |
-| 3. Start of a tracking run from its lock | 8 LSB | 67.5 (unmet, same run; 3.5 in the others) | 4.53 | 2.53 | CI run, tracking |
+| 3. Locked-phase error | 4 LSB | 0.36 | 1.45 | 1.75 | CI run, tracking |
+| 3. Start of a tracking run from its lock | 8 LSB | 3.50 | 4.53 | 2.53 | CI run, tracking |
 | 4. Phase-offset sigma, 30 samples | 2 LSB | 1.16 | | | CI run, slicer_offset |
 | 5. Code wander at 20 dB SNR | 2 LSB | not built (model) | | | |
 | 6. Analog supply current in lock | 1.2 mA | 0.632 | | | CI run, tracking |
 | 7. Model against transistors | 2 LSB | not built (model) | | | |
 | Bias start-up | 200 ns | 46.5 | 61.8 | 37.0 | CI run, startup |
 
-Rows 2 are the extracted array's. Until pi_array is drawn they are judged on the schematic array, and both figures above are schematic. Every row not met and every part not built yet is listed in `signoff/pending` with its reason. The acquisition at typical from the CI run of 6a105ab is plotted below (`doc/acquire_typical.png`, made by `scripts/demo.tcl` from that run's record).
+Rows 2 are the extracted array's. Until pi_array is drawn they are judged on the schematic array, and both figures above are schematic. The same five mismatch samples at slow_cold, a bench run outside CI, are given in `doc/design_review.rst` (R15). Every row not met and every part not built yet is listed in `signoff/pending` with its reason. The acquisition at typical is plotted below (`doc/acquire_typical.png`, made by `scripts/demo.tcl` from the record of the CI run of 6a105ab, whose acquire figures equal those above).
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-In the CI run the three acquisitions took 41.1 CPU minutes, the eight interpolator runs 66.0 and the three tracking corners 70.4 (each run's own elapsed time, one thread). The interpolator runs are 36 minutes over their 30-minute share, which the tracking bench's spare 19.6 minutes does not cover, and the whole run stays inside the budget of 200 CPU minutes and 45 minutes of wall time on 8 cores, so that it fits CI's 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured (`doc/design.rst`, section 3.1).
+In the CI run the three acquisitions took 40.4 CPU minutes, the eight interpolator runs 66.1 and the three tracking corners 64.7 (each run's own elapsed time, one thread, on the loaded machine). The interpolator runs are 36.1 minutes over their 30-minute share; the tracking and acquire benches leave 34.9 minutes of theirs unused, so the three benches together are 1.2 minutes over their shares, and the whole run stays inside the budget of 200 CPU minutes and 45 minutes of wall time on 8 cores, so that it fits CI's 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured (`doc/design.rst`, section 3.1).
 
 ## Use
 
