@@ -402,10 +402,14 @@ named.
     typical samples (interpolator bench runs with 50 kOhm of gate bias).
     Two or three resistive stages without a lead read 20 to 30 ps at
     typical within the current budget. A cascoded input stage has no
-    headroom at 1.08 V, where its gain falls to 1.8. The lead stage reads
-    the figures above. Under 20 ps in every sample would need an offset sigma near 1 mV, about
-    30 um^2 of input pair (some 200 fF on each summing line) or more
-    current than the 400 uA budget leaves.
+    headroom at 1.08 V, where its gain falls to 1.8. The present stages,
+    with a lead, read the figures above; in the CI run of ba17dcc
+    (schematic) the spread was 29.9, 25.6 and 16.6 ps at typical,
+    slow_cold and fast_hot and 25.0 to 37.4 ps in the five typical
+    samples. Under 20 ps in every sample would need an offset sigma near
+    1 mV, about 30 um^2 of input pair (some 200 fF on each summing line) or
+    more current than the 400 uA budget leaves. The miss stands in
+    ``signoff/pending`` as ``squarer_delay_spread``.
 
 7.4 Bench faults met on the squarer
     Junction areas written as ``{w*0.29}`` gave square millimetres and
