@@ -7,7 +7,12 @@ CONFIG  := signoff/kitap.toml
 COSIM   := build/cosim/kitap_ctrl_cosim.so
 CORNER  ?= typical
 
-.PHONY: all cosim test unit signoff demo pending clean
+CROSSINGS_CONFIG := crossings/kitap_crossings.toml
+CROSSINGS        ?= fast_hot_1v08,slow_hot_1v08,slow_cold_bcs,fast_hot_wcs
+CROSSINGS_OUT    ?= build/crossings
+CROSSINGS_BENCH  := startup quadgen slicer_offset array_weights interpolator
+
+.PHONY: all cosim test unit signoff demo crossings pending clean
 
 all: cosim
 
@@ -64,6 +69,17 @@ pending:
 demo: cosim
 	signoff sim $(CONFIG) acquire --corner $(CORNER)
 	tclsh scripts/demo.tcl build/signoff/kitap.sim.acquire/spec/acquire/$(CORNER) doc/acquire_$(CORNER).png
+
+# ==============================================================================
+# Corner crossings, outside CI
+# ==============================================================================
+
+# Each block's shortest bench once at every crossing, nominal only. The
+# interpolator takes about 8 CPU minutes a corner.
+crossings: cosim
+	signoff validate $(CROSSINGS_CONFIG)
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCH) --corner $(CROSSINGS) \
+		--samples 0 -j 4 --out $(CROSSINGS_OUT)
 
 clean:
 	rm -rf build
