@@ -74,8 +74,7 @@ demo: cosim
 # Corner crossings, outside CI
 # ==============================================================================
 
-# Each block's shortest bench once at every crossing, nominal only. The
-# interpolator takes about 8 CPU minutes a corner.
+# each block's shortest bench once at every crossing, nominal only
 crossings: cosim
 	signoff validate $(CROSSINGS_CONFIG)
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCH) --corner $(CROSSINGS) \

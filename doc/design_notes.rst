@@ -431,3 +431,39 @@ named.
     describes removes that loss. The interpolator's
     ``edges.txt`` holds every edge and its code, and a repeat shows there
     as two codes with one phase.
+
+8. Corner crossings
+================================================================================
+
+8.1 Pair margin under 0.1 V at ff, 85 C and 1.08 V
+    At fast_hot_1v08 every conducting pair stands 84 to 92 mV above its
+    saturation voltage and the fine segments' quadrature pair 75.2 mV, against
+    the 0.1 V that the plan asks at the extreme corners (``interp_headroom``,
+    ``--schematic``). The gate lines sit at 5/7 of ``vdd`` while the summing
+    lines sit a fixed load drop below ``vdd``, so from 1.32 to 1.08 V the
+    drains fall about 50 mV more than the gates. The ff threshold leaves the
+    sources high as well. Two mends were tried in bench runs at
+    fast_hot_1v08 and not taken. Commutator switches of 14, 16 and 20 um gave
+    86.3, 94.2 and 103.2 mV, but the output pole grew from 0.427 to 0.451,
+    0.467 and 0.504 ns (``array_weights``). ``vgate`` at 11/16 of ``vdd``
+    gave 106.3 mV, but it lowers the unit sources at slow_cold by the same
+    amount. There the 32 uA coarse source already falls to 78.6 mV of
+    drain-source voltage at its lowest point in the run, below the 0.15 V of
+    the plan's stack, and 69.7 mV with the lower ``vgate`` (the
+    ``interp_headroom`` deck with probes added on the sources, bench runs). A ``vgate`` that
+    follows the pair's gate-source voltage from a replica, rising at ss and
+    cold and falling at ff and hot, would serve both corners. It is not
+    built, and the miss stands in section 4.1 of the design.
+
+8.2 Slicer flip point moves with the passives
+    The decision flips 2.23 LSB before the tone's crossing at slow_cold_bcs
+    and 1.54 LSB after it at fast_hot_wcs, against 0.01 and -0.58 LSB at
+    slow_cold and fast_hot. At typical the input path lags by 4.0 LSB without
+    the coupling's lead (0.5 pF made 50 pF), 2.0 LSB of it from the 1 kOhm
+    source (bench runs of the slicer_offset deck). The lead of the rppd and
+    cap_cmim high-pass falls as the passives' RC rises, while the preamp's
+    rppd load lag rises with it, so the two move apart from bcs to wcs by
+    about 2 LSB. A slower latch samples later, which moves the flip earlier
+    at ss and low supply. The offset is the same for every delay at one
+    corner, so row 3's zero-delay subtraction removes it and no row is
+    missed. It is not mended.

@@ -45,12 +45,13 @@ In the CI run the three acquisitions took 40.4 CPU minutes, the eight interpolat
 
 ## Use
 
-Two commands do all the set-up and checking.
+Two commands do all the set-up and checking, and a third runs the corner crossings.
 
 | Command | What it does |
 |---|---|
 | `make demo` | Runs the whole loop at typical (acquire bench), prints the code in every cycle and writes `doc/acquire_typical.png` |
 | `make test` | Builds the integrator for d_cosim from source, runs the Tcl tests (`tests/all.tcl`) and then `signoff run signoff/kitap.toml` whole. This is what CI runs (`.ci/run`) |
+| `make crossings` | Runs each block's shortest bench once at the corner crossings of `crossings/kitap_crossings.toml`, outside CI (about 28 CPU minutes, results in `doc/design.rst`, section 4) |
 
 `make demo CORNER=slow_cold` runs another corner. One bench at one corner runs with `signoff sim signoff/kitap.toml BENCH --corner typical`.
 
@@ -68,3 +69,4 @@ The project needs these tools on the machine: ngspice 45 with d_cosim and its in
 | `scripts/` | Tcl measurements (circular code arithmetic, lock, tracking error, INL, flip point) and the demo plot |
 | `tests/` | tcltest cases, the integrator's Icarus bench, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the copy of the locked limits and the pending list |
+| `crossings/` | Configuration of the corner crossings, which CI does not run |
