@@ -7,7 +7,7 @@ CONFIG  := signoff/kitap.toml
 COSIM   := build/cosim/kitap_ctrl_cosim.so
 CORNER  ?= typical
 
-.PHONY: all cosim test unit signoff demo pending clean
+.PHONY: all cosim test unit signoff demo pending layout layout-png clean
 
 all: cosim
 
@@ -56,6 +56,29 @@ test: unit signoff
 
 pending:
 	cat signoff/pending
+
+# ==============================================================================
+# Drawn interpolator array
+# ==============================================================================
+
+# Magic draws the array from the kit's generators, and a KLayout script adds
+# the resistor implant layers that Magic leaves out of its GDS.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+ARRAY_GDS  := build/gds/kitap_pi_array.gds
+PYTHON_EXE ?= python3
+
+$(ARRAY_GDS): layout/kitap_pi_array.tcl layout/mend_gds.py
+	mkdir -p build/gds && rm -f $(ARRAY_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kitap_pi_array.tcl \
+		> build/gds/kitap_pi_array.log 2>&1 < /dev/null \
+		|| { tail -20 build/gds/kitap_pi_array.log; exit 1; }
+	test -s $(ARRAY_GDS) || { tail -20 build/gds/kitap_pi_array.log; exit 1; }
+	$(PYTHON_EXE) layout/mend_gds.py $(ARRAY_GDS)
+
+layout: $(ARRAY_GDS)
+
+layout-png: $(ARRAY_GDS)
+	$(PYTHON_EXE) layout/plot_layout.py $(ARRAY_GDS) doc/pi_array_layout.png
 
 # ==============================================================================
 # Demonstration: one acquisition at typical
