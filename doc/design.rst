@@ -167,9 +167,10 @@ The switches carry one side's share of the summing current, up to about
 pair above its saturation voltage was 50.8 mV at fast_hot, against the
 0.1 V that R14 asks, at 9 um 98.5 mV and at 10 um 103.8 mV
 (``interp_headroom`` with device probes, ``--schematic`` bench runs). The
-output pole with 10 um switches is 0.455 ns at typical and 0.499 ns at
-slow_cold, and ``array_weights`` reads 0.047 and 0.043 LSB there
-(schematic bench runs).
+output pole with 10 um switches was 0.455 ns at typical and 0.499 ns at
+slow_cold, and ``array_weights`` read 0.047 and 0.043 LSB there (schematic
+bench runs with the estimated wire loads that the schematic then carried).
+The drawn array's figures are in section 4.4.
 
 Every code step turns pairs on or off, and their sources' jump puts charge
 on the gate lines. The gate bias must clear it before the next codes. The
@@ -464,3 +465,166 @@ trap, xmu 0.45, reltol 2e-3                 95.3        6181        1148
 
 The pre-run of bias, quadgen and pi_input cost about 64 s of the 227 s
 that each of these gear runs took in all.
+
+4. Interpolator array layout
+================================================================================
+
+``kitap_pi_array`` is drawn by ``layout/kitap_pi_array.tcl``, which places
+the kit's Magic device generators and draws every wire as a box. ``make
+layout`` runs it in Magic and writes ``build/gds/kitap_pi_array.gds``, and
+``layout/mend_gds.py`` then adds the EXTBlock layer to each rppd and rhigh
+and the nSD layer to each rhigh, which Magic leaves out of its GDS.
+``signoff/kitap_pi_array.toml`` signs the drawn array off on its own with
+the ``array_weights`` bench, capacitance only.
+
+4.1 Floorplan
+------------------------------------------------------------------------------
+
+The block is 138.6 um wide and 471.8 um tall (65,385 um^2). The 64 unit
+cells form an 8 by 8 grid at a column pitch of 8.8 um, inside a ring of
+dummy cells. Each cell holds its 1.6u/2u source, its four 1u/0.5u pair
+transistors in a row and their four rhigh resistors (0.5 um by 29.4 um,
+straight, ``bar 0``) above or below them. Rows are mirrored in pairs, so
+the two rows of a pair face one near channel that carries the gate and
+drain lines, and two neighbouring pairs share a far channel that carries
+the sources, the ``vbn`` lines and a substrate tie. A pair of rows is
+89.4 um tall. The dummy cells hold the same four rhigh resistors with both
+ends on ``vss`` and no transistors. The following table lists where the
+other parts sit.
+
+====================  ==========================================================
+Part                  Place
+====================  ==========================================================
+Gate and drain lines  Metal3 in the four near channels, out to eight Metal4
+                      spines on the array's right side
+Segment tracks        Metal4 over each column, one set of srca, srcb and tail
+                      for each segment in the column, down to 45 Metal3 buses
+Switches              15 groups of inverter, inverter and the two steering
+                      switches with their pull-ups, along the lower edge under
+                      the buses, with the select inputs at the edge
+Neutralisation        Four cap_cmim above the commutators, top plate on the
+                      gate line
+Commutators           Two common-centroid quads right of the spines at the
+                      array's mid-height, each with its two inverters on its
+                      right
+Loads                 Two rppd under the commutators, between two rppd dummy
+                      strips tied to ``vdd``
+Supplies              ``vss`` and ``vbn`` spines on the left, ``vss`` and
+                      ``vdd`` lines on the right, joined to the switches' rails
+====================  ==========================================================
+
+4.2 Matching
+------------------------------------------------------------------------------
+
+Each coarse segment takes two quads of cells, one near the grid's centre and
+one far from it, placed at (r, c), (7-r, c), (r, 7-c) and (7-r, 7-c). Its
+centroid is the grid's centre, so a linear gradient in either direction
+leaves its weight exact, and the pairing of a near and a far quad evens out
+most of a radial gradient: the mean square distance of a segment's cells
+from the centre lies between 10.5 and 13.5 cell pitches squared. The eight
+fine cells take the centre, and each next fine cell sits opposite the last,
+so every even count of fine cells has its centroid at the centre. The next
+table gives the segment of each cell (C for coarse, F for fine), with row 7
+at the top and column 0 at the left.
+
+===========  ====  ====  ====  ====  ====  ====  ====  ====
+Row, column  0     1     2     3     4     5     6     7
+===========  ====  ====  ====  ====  ====  ====  ====  ====
+7            C0    C1    C3    C5    C5    C3    C1    C0
+6            C2    C6    C4    C2    C2    C4    C6    C2
+5            C4    C5    C1    C0    C0    C1    C5    C4
+4            C6    C3    F6    F2    F1    F5    C3    C6
+3            C6    C3    F4    F0    F3    F7    C3    C6
+2            C4    C5    C1    C0    C0    C1    C5    C4
+1            C2    C6    C4    C2    C2    C4    C6    C2
+0            C0    C1    C3    C5    C5    C3    C1    C0
+===========  ====  ====  ====  ====  ====  ====  ====  ====
+
+Every cell keeps its own pairs and degeneration resistors, and a coarse
+segment's eight sources are eight devices with their drains joined by the
+segment's tail track. The two cells of a coarse segment in one column share
+that column's three tracks.
+
+Each near channel is symmetric about its centre. From the top it carries
+``ga_p``, ``gb_p``, a ``vss`` shield, ``da_n``, ``db_n``, ``db_p``,
+``da_p``, a ``vss`` shield, ``gb_n`` and ``ga_n``, so every p line has an n
+line at the same distance from the two rows. The drain lines are 1.6 um
+apart and 1.4 um from the shields, centre to centre, and substrate ties under the shields keep
+every pair transistor within 3 um of a tie.
+
+4.3 Commutators
+------------------------------------------------------------------------------
+
+Each commutator is a 2 by 2 quad of its four 10u/0.13u PMOS switches. The
+straight pair (gate ``neg_s``) sits on one diagonal and the crossed pair
+(gate ``neg_n``) on the other. The upper row joins ``d_p`` between its two
+switches and the lower row ``d_n``, and the left column joins ``out_p`` and
+the right column ``out_n``. Each summing line therefore meets one straight
+and one crossed switch of each channel, each drain line one switch to each
+summing line, and the wiring is the same whichever gate line is low. The
+two quads share one column, so ``out_p`` and ``out_n`` run as two Metal4
+lines 3.6 um apart from the upper quad down to the loads.
+
+4.4 Extraction
+------------------------------------------------------------------------------
+
+Magic extracts capacitance only. The next table gives each line's total
+extracted wiring capacitance, which replaces the estimates of 30 fF on each
+gate and drain line and 20 fF on each summing line that the schematic
+carried before (extracted netlist of the run below).
+
+============  ======  ============  ======
+Line          fF      Line          fF
+============  ======  ============  ======
+``ga_p``      150.0   ``ga_n``      159.8
+``gb_p``      164.4   ``gb_n``      152.9
+``da_p``      147.0   ``da_n``      136.4
+``db_p``      143.1   ``db_n``      146.7
+``out_p``     23.1    ``out_n``     23.1
+============  ======  ============  ======
+
+A drain line gathers 64 drops of about 6.8 um on Metal2, about 350 um of
+channel line and lead-out on Metal3 and 280 um of spine on Metal4. Of the
+147 fF on ``da_p``, 48 fF go to ``vss``, 45 fF to the other drain lines,
+26 fF to the gate lines and 20 fF to the segment tracks and cell nodes that
+cross it. The p and n lines differ by up to 11 fF, because their spines and
+lead-outs differ in length. The whole array holds 10.56 pF of wiring in
+7,507 coupling capacitors.
+
+The following table gives ``array_weights`` on the extracted array at every
+corner and on the schematic at typical (``signoff run
+signoff/kitap_pi_array.toml`` and ``signoff sim --schematic``).
+
+===========  ===========  =========  ================  ========  =========
+Corner       Netlist      INL, LSB   Output pole, ns   gm, uS    CPU, min
+===========  ===========  =========  ================  ========  =========
+typical      extracted    0.042      0.818             908.3     10
+slow_cold    extracted    0.043      0.917             706.4     31
+fast_hot     extracted    0.047      0.731             1255.4    8
+typical      schematic    0.047      0.334             908.3     0.4
+===========  ===========  =========  ================  ========  =========
+
+The static weights hardly move, because capacitance does not enter them.
+The output pole does: the drain lines carry four to five times the 30 fF
+that the schematic's estimate gave them, and the pole at typical is 0.818 ns
+against 0.455 ns with the estimates and 0.334 ns with no wiring. R14 put
+0.76 LSB of interpolator INL on a pole of 0.82 ns, against a share of
+0.3 LSB, so the drain lines need a shorter or higher route before the
+extracted array enters the loop's benches.
+
+Magic leaves each resistor's body as a node of its own, joined to the rest
+only by its capacitance to every wire within 8 um. The 404 bodies hold
+1.63 pF, of which only 57 fF couple to nets other than ``vss``, but those
+couplings fill in the circuit matrix: an operating point and the 216-point
+AC sweep of ``array_weights`` take 25 s of analysis, 22 s of them in
+factoring, and 0.86 s with the bodies' couplings left out, with the same
+output pole. The bench therefore takes 8 to 31 minutes a corner on the
+extracted array (design note 8.7), and ``array_weights`` has 60 minutes in
+the array's configuration.
+
+.. figure:: pi_array_layout.png
+   :width: 40 %
+
+   The drawn array (``make layout-png``): the grid with its dummy ring and
+   tracks, the spines, capacitors, commutators and loads on the right, and
+   the switch groups along the lower edge.

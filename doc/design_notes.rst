@@ -431,3 +431,78 @@ named.
     describes removes that loss. The interpolator's
     ``edges.txt`` holds every edge and its code, and a repeat shows there
     as two codes with one phase.
+
+8. Interpolator array layout
+================================================================================
+
+8.1 The schematic's wire loads failed LVS
+    The estimated loads ``Cw_*`` on the gate, drain and summing lines are
+    ideal capacitors, which no layout can match. They were removed from
+    ``spice/kitap_pi_array.spice``, and the extraction now supplies the
+    wiring.
+
+8.2 Generator pads too small or too close
+    The kit's Magic MOS generator gives a 0.3 um device a gate contact whose
+    Metal1 and Metal2 pads stand closer than 0.18 and 0.21 um to its
+    source and drain pads, and the rhigh generator gives each head a
+    Metal2 pad of 0.133 um^2, under the 0.144 um^2 minimum (M1.b, M2.b,
+    V1.b, M2.d). The logic devices and the pair transistors are generated
+    without the vias that the script does not use (``viasrc``, ``viadrn``
+    and ``viagate`` at 0), the resistors with ``vias 0``, and the script
+    wires them in Metal1.
+
+8.3 Pair transistors far from a substrate tie
+    With ties only in the far channels, every pair transistor lay about
+    37 um from one (LU.b, 20 um at most). Short ties now sit under the two
+    ``vss`` shields of each near channel, between the gate drops, with a
+    narrow via stack up to the shield.
+
+8.4 Straps that ran past a terminal
+    A wire drawn from a terminal's centre with square ends reached 0.13 um
+    beyond it, past the edge of a small device's source or drain pad and
+    within 0.18 um of its gate pad, and the source's full-width gate contact
+    lay 0.06 um from the strap of its source terminal. Straps now end at the
+    terminal, and the source strap steps 0.55 um aside before it turns.
+
+8.5 Via pads on a tight pitch
+    Square 0.38 um via pads on 0.26 um buses at a 0.5 um pitch came within
+    0.18 um of the next bus (M3.b), and pads centred on a terminal's
+    half-grid label were 0.375 um wide, 0.1425 um^2 (M2.d). Vias onto
+    tracks and buses use pads elongated along the wire, terminal positions
+    are snapped to the 5 nm grid, and square pads are 0.4 um.
+
+8.6 Drain lines four times the estimate
+    In the first cut the drain lines lay 0.8 um apart in the channels and
+    the eight spines 0.6 um apart. Each drain line came to 185 to 215 fF,
+    from the spines' side coupling (about 40 fF to each neighbour) and
+    from 64 drain drops of about 6 um each, and the output pole was
+    1.10 ns at typical against 0.334 ns on the schematic without wire
+    loads (0.455 ns with the estimates). Spreading the drain lines to
+    1.6 um and the drain spines to 2.5 um brought the lines to 136 to
+    147 fF and the pole to 0.818 ns (``array_weights`` runs at typical on
+    the extracted arrays). Of the 147 fF on ``da_p``, 48 fF go to ``vss``,
+    the wire's own capacitance over some 280 um of spine, 350 um of
+    channel line and 435 um of drops, 45 fF to
+    the other drain lines, 26 fF to the gate lines and 20 fF to the segment
+    tracks and cell nodes that cross it. The pole stays open (section 4.4
+    of the design).
+
+8.7 The extracted array simulates slowly
+    Magic's netlist of the array holds 7,507 coupling capacitors, and each
+    of the 404 resistor bodies is a node of its own, joined to the rest
+    only by its capacitance to every wire within Magic's 8 um halo. Those
+    couplings fill in the circuit matrix. In an operating point and the
+    216-point AC sweep of ``array_weights``, 22 of the 25 s of analysis
+    went to factoring. With the bodies' couplings to nets other than
+    ``vss`` and each other left out, the analysis took 0.86 s and gave the
+    same output pole (0.818 ns).
+    The bench took 10 minutes at typical and did not finish at slow_cold
+    within the default 30 minutes, so ``array_weights`` has 60 minutes in
+    ``signoff/kitap_pi_array.toml``. No drawing keeps every wire 8 um from
+    the bodies in this grid.
+
+8.8 Outer gate lines left open when the channel grew
+    Widening the near channels moved ``ga_p`` of the top channel and
+    ``ga_n`` of the bottom one beyond the ends of the gate spines, and LVS
+    found 16 pair gates on each unconnected. The spines now run 6.5 um past
+    the outer channels.
