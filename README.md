@@ -51,7 +51,7 @@ Two commands do all the set-up and checking, and a third runs the corner crossin
 |---|---|
 | `make demo` | Runs the whole loop at typical (acquire bench), prints the code in every cycle and writes `doc/acquire_typical.png` |
 | `make test` | Builds the integrator for d_cosim from source, runs the Tcl tests (`tests/all.tcl`) and then `signoff run signoff/kitap.toml` whole. This is what CI runs (`.ci/run`) |
-| `make crossings` | Runs each block's shortest bench once at the corner crossings of `crossings/kitap_crossings.toml`, outside CI (about 28 CPU minutes, results in `doc/design.rst`, section 4) |
+| `make crossings` | Runs each block's shortest bench once at the corner crossings of `crossings/kitap_crossings.toml`, outside CI (about 28 CPU minutes, results in `doc/design.rst`, section 5) |
 
 `make demo CORNER=slow_cold` runs another corner. One bench at one corner runs with `signoff sim signoff/kitap.toml BENCH --corner typical`.
 
