@@ -53,8 +53,9 @@ cosim: $(COSIM)
 unit: cosim
 	tclsh tests/all.tcl
 
-signoff: cosim
+signoff: cosim netlist
 	cat signoff/pending
+	signoff run signoff/kitap_pi_array.toml
 	signoff run $(CONFIG)
 
 test: unit signoff
@@ -80,7 +81,18 @@ $(ARRAY_GDS): layout/kitap_pi_array.tcl layout/mend_gds.py
 	test -s $(ARRAY_GDS) || { tail -20 build/gds/kitap_pi_array.log; exit 1; }
 	$(PYTHON_EXE) layout/mend_gds.py $(ARRAY_GDS)
 
+# Magic's netlist of the drawn array, less the floating resistor-body nodes,
+# is the one that every bench simulates
+ARRAY_NETLIST := build/netlist/kitap_pi_array.spice
+
+$(ARRAY_NETLIST): $(ARRAY_GDS) scripts/drop_bodies.tcl
+	mkdir -p build/netlist
+	signoff extract -D netlist= signoff/kitap_pi_array.toml kitap_pi_array
+	tclsh scripts/drop_bodies.tcl build/extracted/kitap_pi_array.spice $(ARRAY_NETLIST)
+
 layout: $(ARRAY_GDS)
+
+netlist: $(ARRAY_NETLIST)
 
 layout-png: $(ARRAY_GDS)
 	$(PYTHON_EXE) layout/plot_layout.py $(ARRAY_GDS) doc/pi_array_layout.png
