@@ -469,121 +469,6 @@ The pre-run of bias, quadgen and pi_input cost about 64 s of the 227 s
 that each of these gear runs took in all.
 
 
-Beyond the three corners, each block's shortest bench is run once at the
-crossings that the supply and temperature ranges allow. ``make crossings``
-runs startup, quadgen, slicer_offset (one nominal run), array_weights and
-interpolator at the corners of the following table, which
-``crossings/kitap_crossings.toml`` adds to the sign-off configuration. CI
-runs only the configurations in ``signoff/``, so it never runs these. KITAP
-has no HBT, and the HBT corner follows the resistors and capacitors.
-
-==============  =======  ======  =====  ==============
-Corner          Process  Supply  Temp   Passives
-==============  =======  ======  =====  ==============
-fast_hot_1v08   ff       1.08 V  85 C   bcs
-slow_hot_1v08   ss       1.08 V  85 C   wcs
-slow_cold_bcs   ss       1.08 V  0 C    bcs
-fast_hot_wcs    ff       1.32 V  85 C   wcs
-==============  =======  ======  =====  ==============
-
-The two low-supply crossings take the passives of the locked corner of the
-same process, so they equal that corner with ``at`` on supply and
-temperature. ``vddd`` follows ``vdd`` in every crossing. Run from the locked
-configuration instead, array_weights at fast_hot with ``--at vdd=1.08 --at
-temp=85 --at vddd=1.08`` read the same figures as fast_hot_1v08 to the last
-digit (0.066456 LSB). Such a run needs one ``--at`` a name, because commas
-make a sweep, and signoff refuses ``vddd`` for a deck that does not use it,
-so startup, quadgen and slicer_offset then run at the corner's own
-``vddd``. The crossings are therefore corners of their own, and a case that
-must stay in CI is written as a row on the locked corner with ``at``.
-
-The crossings configuration includes ``signoff/kitap.toml`` whole, so a
-``layout`` key that kitap_pi_array gets there moves these runs to the
-extracted array too. The figures below are all from the schematic.
-
-4.1 Results
-------------------------------------------------------------------------------
-
-The crossings were run by ``make crossings`` at commit e4cf36d, whose
-circuits are those of 67e9ec9 and of the CI run of ba17dcc, on 23 December
-2026. The three corners come from one run of the same short benches
-(``signoff sim crossings/kitap_crossings.toml startup quadgen slicer_offset
-array_weights --corner typical,slow_cold,fast_hot --samples 0 -j 4``, the
-same commit and day), from the CI run of ba17dcc for the interpolator, and
-from design review R14 for ``interp_headroom``. ``interp_headroom`` was run
-at the crossings by ``signoff sim crossings/kitap_crossings.toml
-interp_headroom --corner ... --schematic -j 4``, the same commit and day.
-The next table gives each bench's main figures, with the three corners
-first. A blank is a figure that the reference run does not give. The
-triangle rows come from quadgen: the largest distance of a triangle's cycle
-mean from vcm, and the least distance of a triangle peak from either rail,
-which the plan holds at 0.35 V or more for the pumps.
-
-==================================  =======  =========  ========  =============  =============  =============  ============
-Figure                              typical  slow_cold  fast_hot  fast_hot_1v08  slow_hot_1v08  slow_cold_bcs  fast_hot_wcs
-==================================  =======  =========  ========  =============  =============  =============  ============
-startup settle_ns                   46.5     61.8       37.0      48.5           63.4           57.5           33.1
-startup icore_ua                    5.11     4.19       6.25      5.85           4.09           5.82           4.51
-triangle swing, mV pp               212      150        292       260            152            241            184
-largest triangle mean from vcm, mV  7.0      28.2       4.2       8.5            35.8           26.9           35.3
-least peak to rail, mV              489      419        510       391            403            370            505
-quadgen divider_skew_ps             6        7          5         6              8              7              5
-quadgen idd_ua                      145.9    117.6      180.7     155.8          119.1          143.1          150.5
-slicer phase_offset_lsb             0.14     0.01       -0.58     -1.17          0.25           -2.23          1.54
-slicer idd_ua                       112.7    88.0       142.8     127.0          88.5           117.7          108.2
-slicer dec_late_100ps               1        1          1         1              1              1              1
-array_weights inl_lsb               0.047    0.043      0.047     0.066          0.062          0.073          0.034
-array output_pole_ns                0.455    0.499      0.409     0.427          0.539          0.445          0.495
-interpolator inl_lsb                0.75     0.70       1.23      1.14           0.67           0.64           0.67
-squarer_delay_spread_ps             29.9     25.6       16.6      18.5           31.0           20.5           26.0
-interpolator step8_ps                                             338.1          310.4          314.7          302.8
-interpolator idd_ua                                               352.6          234.3          310.9          291.6
-settle_triangle_mv                                                2.16           1.78           2.25           1.90
-pair_margin_mv                               368.2      117.2     75.2           279.7          258.7          211.9
-commutator_drop_mv                           47.4       125.5     105.8          52.7           98.8           63.3
-==================================  =======  =========  ========  =============  =============  =============  ============
-
-Every block starts and works at every crossing, and every row of the
-specification that these benches carry holds there: bias start-up within
-200 ns and interpolator INL within 3 LSB (and within the 2 LSB of the
-typical stretch row). Three figures of the plan are missed:
-
-* At fast_hot_1v08 the smallest saturation margin of a conducting pair is
-  75.2 mV, against the 0.1 V that the plan asks at the extreme corners
-  (design note 8.1). It is not mended yet.
-* The squarer's delay spread exceeds 20 ps at three crossings, 31.0 ps at
-  most, within the 25.0 to 37.4 ps of the typical mismatch samples. It is
-  the miss that ``signoff/pending`` already lists (design note 7.3).
-* The slicer's decision flips up to 2.23 LSB before the tone's crossing at
-  slow_cold_bcs and 1.54 LSB after it at fast_hot_wcs (design note 8.2).
-  The offset is the same for every delay at one corner, so the zero-delay
-  subtraction of row 3 removes it, and row 4 judges only its spread under
-  mismatch.
-
-No case is a row yet. The pair margin has no row of its own, and the
-interpolator's INL at fast_hot_1v08 meets its limit.
-
-4.2 Cost
-------------------------------------------------------------------------------
-
-``make crossings`` took 7 min 59 s of wall time and 27.9 CPU minutes on 4
-cores (27 min 52.6 s of user and 3.5 s of system time). The next table gives
-each run's CPU time, from ngspice's own count for the interpolator (to the
-start of its measurements) and from the same decks run again one at a time
-for the others.
-
-=================  =================================  ===============
-Bench              CPU minutes a run                  Runs
-=================  =================================  ===============
-startup            0.05                               4
-quadgen            0.87 to 1.00                       4
-slicer_offset      0.16 to 0.19                       4
-array_weights      0.23 to 0.28, 1.50 at              4
-                   slow_cold_bcs
-interpolator       5.0 to 5.5                         4
-interp_headroom    3.1 (12.4 for four runs)           4
-=================  =================================  ===============
-=======
 4. Interpolator array layout
 ================================================================================
 
@@ -716,9 +601,9 @@ signoff/kitap_pi_array.toml`` and ``signoff sim --schematic``).
 ===========  ===========  =========  ================  ========  =========
 Corner       Netlist      INL, LSB   Output pole, ns   gm, uS    CPU, min
 ===========  ===========  =========  ================  ========  =========
-typical      extracted    0.042      0.818             908.3     10
-slow_cold    extracted    0.043      0.917             706.4     31
-fast_hot     extracted    0.047      0.731             1255.4    8
+typical      extracted    0.042      0.818             908.3     10 (0.8)
+slow_cold    extracted    0.043      0.917             706.4     31 (0.8)
+fast_hot     extracted    0.047      0.731             1255.4    8 (0.8)
 typical      schematic    0.047      0.334             908.3     0.4
 ===========  ===========  =========  ================  ========  =========
 
@@ -727,18 +612,24 @@ The output pole does: the drain lines carry four to five times the 30 fF
 that the schematic's estimate gave them, and the pole at typical is 0.818 ns
 against 0.455 ns with the estimates and 0.334 ns with no wiring. R14 put
 0.76 LSB of interpolator INL on a pole of 0.82 ns, against a share of
-0.3 LSB, so the drain lines need a shorter or higher route before the
-extracted array enters the loop's benches.
+0.3 LSB, so the drain lines need a shorter or higher route. The CPU
+minutes in parentheses are those of the netlist without the resistor bodies
+below, about 0.8 minutes a corner.
 
-Magic leaves each resistor's body as a node of its own, joined to the rest
-only by its capacitance to every wire within 8 um. The 404 bodies hold
-1.63 pF, of which only 57 fF couple to nets other than ``vss``, but those
-couplings fill in the circuit matrix: an operating point and the 216-point
-AC sweep of ``array_weights`` take 25 s of analysis, 22 s of them in
-factoring, and 0.86 s with the bodies' couplings left out, with the same
-output pole. The bench therefore takes 8 to 31 minutes a corner on the
-extracted array (design note 8.7), and ``array_weights`` has 60 minutes in
-the array's configuration.
+Magic leaves each resistor's body as a node of its own, joined to no device
+and held only by its capacitance to every wire within 8 um. The 404 bodies
+hold 1.63 pF, of which only 57 fF couple to nets other than ``vss``, but
+those couplings fill in the circuit matrix: an operating point and the
+216-point AC sweep of ``array_weights`` take 25 s of analysis, 22 s of them
+in factoring. The kit's rhigh and rppd models carry each body's capacitance
+to the substrate already, so ``make netlist`` writes Magic's netlist
+(``signoff extract``) without every capacitor that touches a node with no
+device terminal (``scripts/drop_bodies.tcl``). It keeps 4,214 capacitors
+and 8.93 pF of the 10.56 pF, and both configurations simulate it
+(``extracted`` in ``signoff/kitap_pi_array.toml``). On it the output pole is
+the same 0.818 ns at typical, and ``array_weights`` takes 2.5 CPU minutes
+for the three corners (``signoff sim`` of the three corners on commit
+fc9d827's netlist) instead of 8 to 31 minutes a corner.
 
 .. figure:: pi_array_layout.png
    :width: 40 %
@@ -747,5 +638,165 @@ the array's configuration.
    tracks, the spines, capacitors, commutators and loads on the right, and
    the switch groups along the lower edge.
 
+4.5 The extracted array in the interpolator
+------------------------------------------------------------------------------
+
+The loop's configuration still simulates the schematic array, because the
+extracted array misses row 2 in the interpolator bench. The next table gives
+the INL of one ``signoff sim`` run of the ``interpolator`` bench at typical
+for each netlist (bench runs outside CI, fc9d827's circuits).
+
+==================================================  ==========  ==========
+Array in the bench                                  typical     fast_hot
+==================================================  ==========  ==========
+Schematic with the former wire estimates (CI)       0.75        1.23
+Extracted                                           6.51        7.36
+Extracted, every coupling capacitor grounded        5.71
+Extracted, gate-to-drain couplings grounded         6.38
+Extracted, no capacitance on the pair sources       6.62
+Extracted, no capacitance on the segment nets       1.49
+Schematic, 140 fF on each drain line                0.76
+Schematic, 155 fF on each gate line                 0.58
+==================================================  ==========  ==========
+
+Neither the drain lines' nor the gate lines' capacitance explains the miss,
+and grounding the couplings leaves most of it. The extracted phase runs
+about 340 ps later than the schematic's at codes 0 and 128, where one
+channel carries everything, and up to 89 ps earlier at codes 80 and 208,
+early in the quadrants where the channels' signs differ, a swing of about
+11 LSB. The summing lines' swing also varies from 0.124 to 0.141 V over
+the codes, while that of the schematic with 140 fF drain lines stays at
+0.170 V.
+
+The segment nets cause it. Each coarse segment's ``srca``, ``srcb`` and
+``tail`` nets carry 450 to 680 fF and each fine segment's about 125 fF,
+where the schematic has none, and without that capacitance the extracted
+array reads 1.49 LSB. Nearly all of it couples one segment's track to the
+next: of the 510 fF on ``xcoarse0_srca``, 476 fF go to other segment nets
+and 28 fF to ``vss``. The tracks of all the segments that a column uses run
+side by side at a 0.48 um pitch over the column's full height, so a segment
+that changes channel swings its nets by most of a volt next to the
+high-impedance tails and source nodes of the others. The next route must
+keep the segments' tracks apart or shielded from each other, and the entry
+stands in ``signoff/pending`` (``pi_array_in_benches``). The table's last
+run is the bench's deck run by ngspice and ``scripts/figures.tcl``
+directly, because a netlist without the segment capacitance holds under
+half of Magic's and signoff refuses it.
+
 5. Corner crossings
-=========================================================================
+================================================================================
+
+Beyond the three corners, each block's shortest bench is run once at the
+crossings that the supply and temperature ranges allow. ``make crossings``
+runs startup, quadgen, slicer_offset (one nominal run), array_weights and
+interpolator at the corners of the following table, which
+``crossings/kitap_crossings.toml`` adds to the sign-off configuration. CI
+runs only the configurations in ``signoff/``, so it never runs these. KITAP
+has no HBT, and the HBT corner follows the resistors and capacitors.
+
+==============  =======  ======  =====  ==============
+Corner          Process  Supply  Temp   Passives
+==============  =======  ======  =====  ==============
+fast_hot_1v08   ff       1.08 V  85 C   bcs
+slow_hot_1v08   ss       1.08 V  85 C   wcs
+slow_cold_bcs   ss       1.08 V  0 C    bcs
+fast_hot_wcs    ff       1.32 V  85 C   wcs
+==============  =======  ======  =====  ==============
+
+The two low-supply crossings take the passives of the locked corner of the
+same process, so they equal that corner with ``at`` on supply and
+temperature. ``vddd`` follows ``vdd`` in every crossing. Run from the locked
+configuration instead, array_weights at fast_hot with ``--at vdd=1.08 --at
+temp=85 --at vddd=1.08`` read the same figures as fast_hot_1v08 to the last
+digit (0.066456 LSB). Such a run needs one ``--at`` a name, because commas
+make a sweep, and signoff refuses ``vddd`` for a deck that does not use it,
+so startup, quadgen and slicer_offset then run at the corner's own
+``vddd``. The crossings are therefore corners of their own, and a case that
+must stay in CI is written as a row on the locked corner with ``at``.
+
+The crossings configuration includes ``signoff/kitap.toml`` whole, so a
+``layout`` key that kitap_pi_array gets there moves these runs to the
+extracted array too. The figures below are all from the schematic.
+
+5.1 Results
+------------------------------------------------------------------------------
+
+The crossings were run by ``make crossings`` at commit e4cf36d, whose
+circuits are those of 67e9ec9 and of the CI run of ba17dcc, on 23 December
+2026. The three corners come from one run of the same short benches
+(``signoff sim crossings/kitap_crossings.toml startup quadgen slicer_offset
+array_weights --corner typical,slow_cold,fast_hot --samples 0 -j 4``, the
+same commit and day), from the CI run of ba17dcc for the interpolator, and
+from design review R14 for ``interp_headroom``. ``interp_headroom`` was run
+at the crossings by ``signoff sim crossings/kitap_crossings.toml
+interp_headroom --corner ... --schematic -j 4``, the same commit and day.
+The next table gives each bench's main figures, with the three corners
+first. A blank is a figure that the reference run does not give. The
+triangle rows come from quadgen: the largest distance of a triangle's cycle
+mean from vcm, and the least distance of a triangle peak from either rail,
+which the plan holds at 0.35 V or more for the pumps.
+
+==================================  =======  =========  ========  =============  =============  =============  ============
+Figure                              typical  slow_cold  fast_hot  fast_hot_1v08  slow_hot_1v08  slow_cold_bcs  fast_hot_wcs
+==================================  =======  =========  ========  =============  =============  =============  ============
+startup settle_ns                   46.5     61.8       37.0      48.5           63.4           57.5           33.1
+startup icore_ua                    5.11     4.19       6.25      5.85           4.09           5.82           4.51
+triangle swing, mV pp               212      150        292       260            152            241            184
+largest triangle mean from vcm, mV  7.0      28.2       4.2       8.5            35.8           26.9           35.3
+least peak to rail, mV              489      419        510       391            403            370            505
+quadgen divider_skew_ps             6        7          5         6              8              7              5
+quadgen idd_ua                      145.9    117.6      180.7     155.8          119.1          143.1          150.5
+slicer phase_offset_lsb             0.14     0.01       -0.58     -1.17          0.25           -2.23          1.54
+slicer idd_ua                       112.7    88.0       142.8     127.0          88.5           117.7          108.2
+slicer dec_late_100ps               1        1          1         1              1              1              1
+array_weights inl_lsb               0.047    0.043      0.047     0.066          0.062          0.073          0.034
+array output_pole_ns                0.455    0.499      0.409     0.427          0.539          0.445          0.495
+interpolator inl_lsb                0.75     0.70       1.23      1.14           0.67           0.64           0.67
+squarer_delay_spread_ps             29.9     25.6       16.6      18.5           31.0           20.5           26.0
+interpolator step8_ps                                             338.1          310.4          314.7          302.8
+interpolator idd_ua                                               352.6          234.3          310.9          291.6
+settle_triangle_mv                                                2.16           1.78           2.25           1.90
+pair_margin_mv                               368.2      117.2     75.2           279.7          258.7          211.9
+commutator_drop_mv                           47.4       125.5     105.8          52.7           98.8           63.3
+==================================  =======  =========  ========  =============  =============  =============  ============
+
+Every block starts and works at every crossing, and every row of the
+specification that these benches carry holds there: bias start-up within
+200 ns and interpolator INL within 3 LSB (and within the 2 LSB of the
+typical stretch row). Three figures of the plan are missed:
+
+* At fast_hot_1v08 the smallest saturation margin of a conducting pair is
+  75.2 mV, against the 0.1 V that the plan asks at the extreme corners
+  (design note 8.1). It is not mended yet.
+* The squarer's delay spread exceeds 20 ps at three crossings, 31.0 ps at
+  most, within the 25.0 to 37.4 ps of the typical mismatch samples. It is
+  the miss that ``signoff/pending`` already lists (design note 7.3).
+* The slicer's decision flips up to 2.23 LSB before the tone's crossing at
+  slow_cold_bcs and 1.54 LSB after it at fast_hot_wcs (design note 8.2).
+  The offset is the same for every delay at one corner, so the zero-delay
+  subtraction of row 3 removes it, and row 4 judges only its spread under
+  mismatch.
+
+No case is a row yet. The pair margin has no row of its own, and the
+interpolator's INL at fast_hot_1v08 meets its limit.
+
+5.2 Cost
+------------------------------------------------------------------------------
+
+``make crossings`` took 7 min 59 s of wall time and 27.9 CPU minutes on 4
+cores (27 min 52.6 s of user and 3.5 s of system time). The next table gives
+each run's CPU time, from ngspice's own count for the interpolator (to the
+start of its measurements) and from the same decks run again one at a time
+for the others.
+
+=================  =================================  ===============
+Bench              CPU minutes a run                  Runs
+=================  =================================  ===============
+startup            0.05                               4
+quadgen            0.87 to 1.00                       4
+slicer_offset      0.16 to 0.19                       4
+array_weights      0.23 to 0.28, 1.50 at              4
+                   slow_cold_bcs
+interpolator       5.0 to 5.5                         4
+interp_headroom    3.1 (12.4 for four runs)           4
+=================  =================================  ===============

@@ -432,40 +432,6 @@ named.
     ``edges.txt`` holds every edge and its code, and a repeat shows there
     as two codes with one phase.
 
-
-8.1 Pair margin under 0.1 V at ff, 85 C and 1.08 V
-    At fast_hot_1v08 every conducting pair stands 84 to 92 mV above its
-    saturation voltage and the fine segments' quadrature pair 75.2 mV, against
-    the 0.1 V that the plan asks at the extreme corners (``interp_headroom``,
-    ``--schematic``). The gate lines sit at 5/7 of ``vdd`` while the summing
-    lines sit a fixed load drop below ``vdd``, so from 1.32 to 1.08 V the
-    drains fall about 50 mV more than the gates. The ff threshold leaves the
-    sources high as well. Two mends were tried in bench runs at
-    fast_hot_1v08 and not taken. Commutator switches of 14, 16 and 20 um gave
-    86.3, 94.2 and 103.2 mV, but the output pole grew from 0.427 to 0.451,
-    0.467 and 0.504 ns (``array_weights``). ``vgate`` at 11/16 of ``vdd``
-    gave 106.3 mV, but it lowers the unit sources at slow_cold by the same
-    amount. There the 32 uA coarse source already falls to 78.6 mV of
-    drain-source voltage at its lowest point in the run, below the 0.15 V of
-    the plan's stack, and 69.7 mV with the lower ``vgate`` (the
-    ``interp_headroom`` deck with probes added on the sources, bench runs). A ``vgate`` that
-    follows the pair's gate-source voltage from a replica, rising at ss and
-    cold and falling at ff and hot, would serve both corners. It is not
-    built, and the miss stands in section 5.1 of the design.
-
-8.2 Slicer flip point moves with the passives
-    The decision flips 2.23 LSB before the tone's crossing at slow_cold_bcs
-    and 1.54 LSB after it at fast_hot_wcs, against 0.01 and -0.58 LSB at
-    slow_cold and fast_hot. At typical the input path lags by 4.0 LSB without
-    the coupling's lead (0.5 pF made 50 pF), 2.0 LSB of it from the 1 kOhm
-    source (bench runs of the slicer_offset deck). The lead of the rppd and
-    cap_cmim high-pass falls as the passives' RC rises, while the preamp's
-    rppd load lag rises with it, so the two move apart from bcs to wcs by
-    about 2 LSB. A slower latch samples later, which moves the flip earlier
-    at ss and low supply. The offset is the same for every delay at one
-    corner, so row 3's zero-delay subtraction removes it and no row is
-    missed. It is not mended.
-=======
 8. Interpolator array layout
 ================================================================================
 
@@ -531,9 +497,15 @@ named.
     ``vss`` and each other left out, the analysis took 0.86 s and gave the
     same output pole (0.818 ns).
     The bench took 10 minutes at typical and did not finish at slow_cold
-    within the default 30 minutes, so ``array_weights`` has 60 minutes in
-    ``signoff/kitap_pi_array.toml``. No drawing keeps every wire 8 um from
-    the bodies in this grid.
+    within the default 30 minutes. An interpolator run on the same netlist
+    had not reached 60 ns of its main run after 4 minutes, against 26 to
+    31 s without the bodies (runs of the bench's deck cut at 60 ns). The
+    kit's rhigh and rppd models hold each body's capacitance to the
+    substrate, so ``make netlist`` drops every capacitor on a node that no
+    device terminal touches (``scripts/drop_bodies.tcl``), and both
+    configurations simulate that netlist. ``array_weights`` then takes
+    about 0.8 CPU minutes a corner, and an interpolator run's main part
+    394 s at typical against 340 s on the schematic.
 
 8.8 Outer gate lines left open when the channel grew
     Widening the near channels moved ``ga_p`` of the top channel and
@@ -541,5 +513,63 @@ named.
     found 16 pair gates on each unconnected. The spines now run 6.5 um past
     the outer channels.
 
+8.9 A short resistor is a wiring fault to LVS
+    The slip of one coarse segment's degeneration resistors drawn at half
+    their length keeps every device and net, so only the weights were
+    expected to show it. The LVS of ``signoff`` compares each rhigh's
+    length, and the slip fails there ("L=29.4 in the schematic and
+    L=14.7 in the layout"), before any bench runs. The planted fault
+    therefore fails ``lvs``. With a capacitance-only extraction, a slip
+    that keeps every device within LVS's 1 % leaves the static weights
+    alone, so no layout slip is left for ``array_weights_inl`` alone.
+
+8.10 The extracted array misses row 2 in the interpolator
+    On the extracted array the interpolator bench reads 6.51 LSB of INL at
+    typical and 7.36 LSB at fast_hot, against 0.75 and 1.23 LSB on the
+    schematic, while ``array_weights`` on both agrees within 0.005 LSB.
+    Runs with 140 fF on each schematic drain line and with 155 fF on each
+    gate line read 0.76 and 0.58 LSB, the extraction with every coupling
+    grounded 5.71 LSB and without the pair sources' capacitance 6.62 LSB.
+    Without the capacitance of the segments' ``srca``, ``srcb`` and
+    ``tail`` nets it reads 1.49 LSB (bench runs at typical). Those nets
+    carry 450 to 680 fF in a coarse segment, almost all of it to the other
+    segments' tracks, which run side by side at a 0.48 um pitch down each
+    column. The loop's configuration keeps the schematic array until the
+    tracks are kept apart or shielded (``pi_array_in_benches`` in
+    ``signoff/pending``).
+
 9. Corner crossings
-=========================================================================
+================================================================================
+
+9.1 Pair margin under 0.1 V at ff, 85 C and 1.08 V
+    At fast_hot_1v08 every conducting pair stands 84 to 92 mV above its
+    saturation voltage and the fine segments' quadrature pair 75.2 mV, against
+    the 0.1 V that the plan asks at the extreme corners (``interp_headroom``,
+    ``--schematic``). The gate lines sit at 5/7 of ``vdd`` while the summing
+    lines sit a fixed load drop below ``vdd``, so from 1.32 to 1.08 V the
+    drains fall about 50 mV more than the gates. The ff threshold leaves the
+    sources high as well. Two mends were tried in bench runs at
+    fast_hot_1v08 and not taken. Commutator switches of 14, 16 and 20 um gave
+    86.3, 94.2 and 103.2 mV, but the output pole grew from 0.427 to 0.451,
+    0.467 and 0.504 ns (``array_weights``). ``vgate`` at 11/16 of ``vdd``
+    gave 106.3 mV, but it lowers the unit sources at slow_cold by the same
+    amount. There the 32 uA coarse source already falls to 78.6 mV of
+    drain-source voltage at its lowest point in the run, below the 0.15 V of
+    the plan's stack, and 69.7 mV with the lower ``vgate`` (the
+    ``interp_headroom`` deck with probes added on the sources, bench runs). A ``vgate`` that
+    follows the pair's gate-source voltage from a replica, rising at ss and
+    cold and falling at ff and hot, would serve both corners. It is not
+    built, and the miss stands in section 5.1 of the design.
+
+9.2 Slicer flip point moves with the passives
+    The decision flips 2.23 LSB before the tone's crossing at slow_cold_bcs
+    and 1.54 LSB after it at fast_hot_wcs, against 0.01 and -0.58 LSB at
+    slow_cold and fast_hot. At typical the input path lags by 4.0 LSB without
+    the coupling's lead (0.5 pF made 50 pF), 2.0 LSB of it from the 1 kOhm
+    source (bench runs of the slicer_offset deck). The lead of the rppd and
+    cap_cmim high-pass falls as the passives' RC rises, while the preamp's
+    rppd load lag rises with it, so the two move apart from bcs to wcs by
+    about 2 LSB. A slower latch samples later, which moves the flip earlier
+    at ss and low supply. The offset is the same for every delay at one
+    corner, so row 3's zero-delay subtraction removes it and no row is
+    missed. It is not mended.

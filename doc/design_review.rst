@@ -187,16 +187,18 @@ following table gives each, with its state in this design.
      - The interpolator bench will run with the extracted pi_array among the
        schematic bias, quadgen, pi_input and squarer, at every corner and
        with mismatch
-     - Not built yet: pi_array is not drawn, so rows 2 are judged on the
-       schematic array until it is
+     - Open: pi_array is drawn and its extraction was run in the
+       interpolator bench at typical and fast_hot (bench runs), where it
+       reads 6.51 and 7.36 LSB of INL, so rows 2 are still judged on the
+       schematic array (design note 8.10)
 
 3. Review of the segmented array
 ================================================================================
 
 The plan was reviewed again when the array was split into 15 segments. The
 following table gives the three findings, each with its fix and the run that
-covers it. The extracted array does not exist yet, so the comparisons with it
-are not made.
+covers it. The extracted array now exists, and the comparisons made with it
+are given in the table.
 
 .. list-table::
    :header-rows: 1
@@ -217,15 +219,20 @@ are not made.
        with damped trapezoidal integration, and per-bench CPU minutes of
        50.9 (tracking), 22.7 (acquire) and 40.3 (interpolator, 10 over its
        share) in a CI run of 119.5 CPU minutes (CI run of 3b6628f). With the
-       extracted array: not run
+       extracted array the whole loop was not run, because the loop's
+       configuration keeps the schematic array (design note 8.10). One
+       interpolator run at typical took 394 s in its main part on the
+       extracted array and 340 s on the schematic (bench run and CI run of
+       a1e2092), about 16 % more
    * - R12
      - A segment merged by summed width simulates a different rhigh, about
        0.8 LSB of DNL at each coarse step
      - Degrades rows 2 and 3
      - Pairs and resistors are never merged, and sources merge only by m = 8
        on the kit's device
-     - ``array_weights`` on the schematic: 0.005 LSB at typical (bench run).
-       The comparison with the extracted array waits for the layout
+     - ``array_weights`` at typical: 0.047 LSB on the schematic and 0.042 LSB
+       on the extracted array, which agree within 0.005 LSB (``signoff run
+       signoff/kitap_pi_array.toml`` and a ``--schematic`` bench run)
    * - R13
      - The new bus was named ``fine``, which the integrator already uses
      - Blocks the build
@@ -266,7 +273,14 @@ gives the five findings, each with its fix and the run that covers it
      - ``interp_headroom`` (``--schematic`` bench runs): smallest margin
        368.2 mV at slow_cold and 117.2 mV at fast_hot over the codes of the run, with the commutator dropping 47.4 and 125.5 mV. The switches are 10 um (6 um left 50.8 mV at
        fast_hot). ``array_weights``: output pole 0.455 ns at typical and
-       0.499 ns at slow_cold (bench runs)
+       0.499 ns at slow_cold on the schematic with its former wire
+       estimates (bench runs), and 0.818 ns at typical and 0.917 ns at
+       slow_cold on the extracted array (``signoff run
+       signoff/kitap_pi_array.toml``), a miss listed in ``signoff/pending``.
+       Its share of the INL was not measured on the extraction, because
+       the extracted array misses row 2 by more (6.51 LSB at typical,
+       design note 8.10); a schematic run with 140 fF on each drain line
+       read 0.76 LSB (bench run)
    * - R15
      - A unit pair's offset flips with its channel's sign, about 0.4 LSB
        sigma a code
