@@ -22,7 +22,7 @@ Xbias      vdd 0 vbn vbp vcm vgate kitap_bias
 * Tone, 100 mV peak differential, 1 kOhm a side
 * ==============================================================================
 
-* The tone starts at -3 degrees, the phase lead of the slicer's coupling network, so
+* The tone starts at -3 degrees, the phase advance of the slicer's coupling network, so
 * the coupling capacitors start near their steady charge and one warm-up
 * cycle is enough.
 Vtone_p    tone_p     0  SIN({vdd/2}  0.05 100meg 0 0 {tone_phase})

@@ -198,7 +198,7 @@ The squarer amplifies the sum in three differential stages ahead of a
 differential-to-CMOS stage, so no single-ended threshold sets the edge
 under mismatch. The input pair is 16u/0.5u with rppd loads (gain 4.7,
 0.3 V of drop at every corner), the second stage is small so the first
-stays fast, and the third carries a lead of 12 fF across its split
+stays fast, and the third carries a phase advance of 12 fF across its split
 sources, which cancels the lag of the first two. The last stage drives
 minimum PMOS diodes, mirrored to a rail-to-rail output, then three
 inverters drive ``pi_clk``. It draws about 59 uA at typical and 75 uA at
@@ -219,7 +219,7 @@ biased at 0.675 of ``vdd`` by its own divider, so the tone's common mode no
 longer has to suit the input pair. The preamp is a resistively loaded NMOS
 pair with a gain of 4.7 and a 100 uA tail. It divides the StrongARM's offset
 and keeps the latch's kickback out of the 1 kOhm source. The coupling corner
-sits at about 8 MHz, where its phase lead cancels the lag of the source
+sits at about 8 MHz, where its phase advance cancels the lag of the source
 resistance and of the preamp's output pole. The decision flips 0.14, 0.01
 and -0.58 LSB from the tone's crossing at typical, slow_cold and fast_hot,
 and up to 2.2 LSB from it where the passives run against the transistors
@@ -587,11 +587,11 @@ Line          fF      Line          fF
 ============  ======  ============  ======
 
 A drain line gathers 64 drops of about 6.8 um on Metal2, about 350 um of
-channel line and lead-out on Metal3 and 280 um of spine on Metal4. Of the
+channel line and exit on Metal3 and 280 um of spine on Metal4. Of the
 147 fF on ``da_p``, 48 fF go to ``vss``, 45 fF to the other drain lines,
 26 fF to the gate lines and 20 fF to the segment tracks and cell nodes that
 cross it. The p and n lines differ by up to 11 fF, because their spines and
-lead-outs differ in length. The whole array holds 10.56 pF of wiring in
+exits differ in length. The whole array holds 10.56 pF of wiring in
 7,507 coupling capacitors.
 
 The following table gives ``array_weights`` on the extracted array at every
@@ -666,7 +666,12 @@ channel carries everything, and up to 89 ps earlier at codes 80 and 208,
 early in the quadrants where the channels' signs differ, a swing of about
 11 LSB. The summing lines' swing also varies from 0.124 to 0.141 V over
 the codes, while that of the schematic with 140 fF drain lines stays at
-0.170 V.
+0.170 V. The slow nodes were settled less well on the extraction: the two
+cycles of each code differ in their cycle means by at most 2.85 mV on the
+triangles, 0.68 mV on the gate lines and 1.15 mV on the bias lines at
+typical (3.62, 0.72 and 1.79 mV at fast_hot), against 2.20, 0.24 and
+0.32 mV on the schematic in CI. A gate-line residue of 0.7 mV moves a
+crossing by about half an LSB, far less than the miss.
 
 The segment nets cause it. Each coarse segment's ``srca``, ``srcb`` and
 ``tail`` nets carry 450 to 680 fF and each fine segment's about 125 fF,

@@ -71,7 +71,7 @@ named.
 3.3 Input path lagged by 5 LSB
     The 1 kOhm source into the preamp gates and the preamp's output pole put
     the flip 5 to 6 LSB late. The coupling corner was raised to about 8 MHz
-    (31 kOhm, 0.5 pF), so its lead cancels the lag, and the flip now lies
+    (31 kOhm, 0.5 pF), so its phase advance cancels the lag, and the flip now lies
     within 0.5 LSB of the crossing at every corner.
 
 4. Benches
@@ -391,7 +391,7 @@ named.
     code (about 8, 17 and 45 ps at 0.2, 0.3 and 0.5 ns of lag on the
     squarer_delay bench). A symmetric-mirror output stage after a gain of
     4 to 10 made the slow code-0 slope late by 15 to 27 ps. The third stage
-    carries a lead, 12 fF across its split sources, which cancels the lag
+    carries a phase advance, 12 fF across its split sources, which cancels the lag
     of the first two stages at all three corners.
 
 7.3 The delay spread stays above 20 ps in some samples
@@ -400,10 +400,10 @@ named.
     30 fixed-seed samples of ``squarer_offset`` at typical). The spread
     was 15.9 to 30.2 ps over the corners and 17.9 to 38.7 ps over the five
     typical samples (interpolator bench runs with 50 kOhm of gate bias).
-    Two or three resistive stages without a lead read 20 to 30 ps at
+    Two or three resistive stages without a phase advance read 20 to 30 ps at
     typical within the current budget. A cascoded input stage has no
     headroom at 1.08 V, where its gain falls to 1.8. The present stages,
-    with a lead, read the figures above; in the CI run of ba17dcc
+    with a phase advance, read the figures above; in the CI run of ba17dcc
     (schematic) the spread was 29.9, 25.6 and 16.6 ps at typical,
     slow_cold and fast_hot and 25.0 to 37.4 ps in the five typical
     samples. Under 20 ps in every sample would need an offset sigma near
@@ -564,10 +564,10 @@ named.
 9.2 Slicer flip point moves with the passives
     The decision flips 2.23 LSB before the tone's crossing at slow_cold_bcs
     and 1.54 LSB after it at fast_hot_wcs, against 0.01 and -0.58 LSB at
-    slow_cold and fast_hot. At typical the input path lags by 4.0 LSB without
-    the coupling's lead (0.5 pF made 50 pF), 2.0 LSB of it from the 1 kOhm
-    source (bench runs of the slicer_offset deck). The lead of the rppd and
-    cap_cmim high-pass falls as the passives' RC rises, while the preamp's
+    slow_cold and fast_hot. At typical the input path lags by 4.0 LSB
+    without the coupling's phase advance (0.5 pF made 50 pF), 2.0 LSB of it
+    from the 1 kOhm source (bench runs of the slicer_offset deck). The phase
+    advance of the rppd and cap_cmim high-pass falls as the passives' RC rises, while the preamp's
     rppd load lag rises with it, so the two move apart from bcs to wcs by
     about 2 LSB. A slower latch samples later, which moves the flip earlier
     at ss and low supply. The offset is the same for every delay at one

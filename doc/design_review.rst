@@ -30,7 +30,7 @@ that made them.
        with the signs ahead of the coupling (bench run). With the signs at
        the drains: 0.60 LSB at typical and 0.62 LSB at slow_cold (bench runs of 6a105ab's netlist)
    * - R2
-     - Without a stated phase order, ph1 could lead ph0 and the loop locks on
+     - Without a stated phase order, ph1 could run ahead of ph0 and the loop locks on
        the falling crossing
      - Blocks row 3
      - ph0 slave, ph1 master complement, ph2 slave complement, ph3 master;

@@ -368,6 +368,19 @@ proc logic_block {name x_left y0 columns width} {
     return $levels
 }
 
+# One column's output along a level to the inputs of later columns
+proc column_link {levels from level targets} {
+    set y [dict get $levels $level]
+    set input [dict get $levels input]
+    vwire metal3 [expr {$from - 0.5}] [dict get $levels d1] $y
+    via 2 [expr {$from - 0.5}] $y
+    hwire metal2 [expr {$from - 0.5}] [expr {[lindex $targets end] + 0.5}] $y
+    foreach x $targets {
+        via 2 [expr {$x + 0.5}] $y
+        vwire metal3 [expr {$x + 0.5}] $y $input
+    }
+}
+
 # Inverter, inverter, then the two steering switches of one segment
 proc switch_group {segment x_left y0 buses} {
     global group_pitch
@@ -381,23 +394,9 @@ proc switch_group {segment x_left y0 buses} {
     set input [dict get $levels input]
     set top [dict get $levels top]
 
-    # sela to the second inverter and the first switch
-    set d2 [dict get $levels d2]
-    vwire metal3 [expr {$x0 - 0.5}] [dict get $levels d1] $d2
-    via 2 [expr {$x0 - 0.5}] $d2
-    hwire metal2 [expr {$x0 - 0.5}] [expr {$x2 + 0.5}] $d2
-    foreach x [list $x1 $x2] {
-        via 2 [expr {$x + 0.5}] $d2
-        vwire metal3 [expr {$x + 0.5}] $d2 $input
-    }
-
-    # selb to the second switch
-    set d3 [dict get $levels d3]
-    vwire metal3 [expr {$x1 - 0.5}] [dict get $levels d1] $d3
-    via 2 [expr {$x1 - 0.5}] $d3
-    hwire metal2 [expr {$x1 - 0.5}] [expr {$x3 + 0.5}] $d3
-    via 2 [expr {$x3 + 0.5}] $d3
-    vwire metal3 [expr {$x3 + 0.5}] $d3 $input
+    # sela to the second inverter and the first switch, selb to the second
+    column_link $levels $x0 d2 [list $x1 $x2]
+    column_link $levels $x1 d3 [list $x3]
 
     # tail, joined under the switches
     set a2 [dict get $levels a2]
@@ -496,12 +495,7 @@ proc commutator_driver {name qx qy rails} {
     set input [dict get $levels input]
 
     # neg_n to the second inverter and across the quad to its left line
-    set d2 [dict get $levels d2]
-    vwire metal3 [expr {$x0 - 0.5}] [dict get $levels d1] $d2
-    via 2 [expr {$x0 - 0.5}] $d2
-    hwire metal2 [expr {$x0 - 0.5}] [expr {$x1 + 0.5}] $d2
-    via 2 [expr {$x1 + 0.5}] $d2
-    vwire metal3 [expr {$x1 + 0.5}] $d2 $input
+    column_link $levels $x0 d2 [list $x1]
     set y [expr {$qy - 0.5}]
     stack [expr {$x0 - 0.5}] $y 3 5
     hwire metal5 [expr {$qx - 2.5}] [expr {$x0 - 0.5}] $y

@@ -5,7 +5,7 @@
 # Magic extracts each resistor body as a node of its own, joined to no device
 # and held only by capacitors. The kit's rhigh and rppd models already carry
 # the body's capacitance to the substrate, and a few hundred such floating
-# nodes slowed a whole-loop transient about sevenfold, so every capacitor that
+# nodes slowed an interpolator transient about sevenfold, so every capacitor that
 # touches a node without a device terminal or a port is dropped.
 
 proc read_lines {path} {

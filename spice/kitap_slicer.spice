@@ -13,10 +13,10 @@ XR1   vdd      bias     vss      rppd          w=0.5u  l=150u   b=0      $ 0.675
 XR2   bias     vss      vss      rppd          w=0.5u  l=312u   b=0
 XC1   bias     vss      cap_cmim               w=15u   l=15u             $ 0.34 pF
 
-* The high-pass corner sits near 8 MHz on purpose. Its 5 degrees of lead at
-* 100 MHz cancel the lag of the 1 kOhm source and the preamp. The lead falls
-* and the load's lag grows with the passives' RC, so the flip point moves by
-* about 2 LSB between bcs and wcs.
+* The high-pass corner sits near 8 MHz on purpose. Its 5 degrees of phase
+* advance at 100 MHz cancel the lag of the 1 kOhm source and the preamp. The
+* advance falls and the load's lag grows with the passives' RC, so the flip
+* point moves by about 2 LSB between bcs and wcs.
 XC2   sig_p    in_p     cap_cmim               w=18.3u l=18.3u           $ 0.5 pF
 XC3   sig_n    in_n     cap_cmim               w=18.3u l=18.3u           $ 0.5 pF
 XR3   bias     in_p     vss      rppd          w=0.5u  l=60u    b=0      $ 31 kOhm

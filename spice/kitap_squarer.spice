@@ -7,7 +7,7 @@
 * The sum crosses zero at only 24 to 68 mV/ns, and its slope bends within
 * 0.3 ns of the crossing at codes near a quadrant edge. Every picosecond of
 * linear lag ahead of the decision therefore turns into code-dependent delay,
-* and the third stage carries a lead that cancels the lag of the first two.
+* and the third stage carries a phase advance that cancels the lag of the first two.
 
 * ==============================================================================
 * Tail bias
@@ -40,7 +40,7 @@ XR3   vdd    s2_n   vss    rhigh w=0.5u l=14.5u b=0                             
 XR4   vdd    s2_p   vss    rhigh w=0.5u l=14.5u b=0                                                             $ 47 kOhm, small load for speed
 
 * ==============================================================================
-* Third stage with lead
+* Third stage with phase advance
 * ==============================================================================
 
 * Split tails with R5 and C1 between the sources put a zero near 0.7 ns. The

@@ -39,7 +39,7 @@ The loop's rows are given in the following table, all from the schematic.
 | 7. Model against transistors | 2 LSB | not built (model) | | | |
 | Bias start-up | 200 ns | 46.5 | 61.8 | 37.0 | CI run, startup |
 
-Without the wire estimates the schematic reads 0.89 and 1.57 LSB of INL at typical and fast_hot, against 0.75 and 1.23 LSB with them in the CI run of ba17dcc, and 1.24 and 2.72 LSB of phase error, against 0.36 and 1.75 LSB.
+In that run the slow nodes were settled: the two cycles of each interpolator code differ in their cycle means by at most 2.38 mV on the triangles, 0.24 mV on the gate lines and 0.37 mV on the bias lines, and over the 32 averaged cycles of each tracking corner they move by at most 1.33, 0.26 and 0.37 mV. Without the wire estimates the schematic reads 0.89 and 1.57 LSB of INL at typical and fast_hot, against 0.75 and 1.23 LSB with them in the CI run of ba17dcc, and 1.24 and 2.72 LSB of phase error, against 0.36 and 1.75 LSB.
 
 The drawn array's own figures are given in the next table (CI run of fc9d827, `signoff run signoff/kitap_pi_array.toml`, on the extracted array unless a row says otherwise).
 
