@@ -21,7 +21,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-pi_array is drawn and signed off in its own configuration, `signoff/kitap_pi_array.toml`, but the loop's benches still simulate its schematic, because the extracted array misses row 2 in the interpolator bench (6.51 LSB at typical, see below and `signoff/pending`). The schematic array has lost its estimated wire loads, which LVS cannot match. Unless a row says otherwise, the figures come from the CI run, which is `.ci/run` on a clean clone of commit fc9d827 (8 cores, an empty HOME). That run ended SIGNOFF PASS for `kitap_pi_array` and SIGNOFF OPEN (exit 0) for `kitap`, with only the rows of the model, the finished logic and the flow open. It took 38 min 8 s of wall time and 170.9 CPU minutes (170 min 31.6 s of user and 22.7 s of system time), with all 39 Tcl tests passing.
+pi_array is drawn and signed off in its own configuration, `signoff/kitap_pi_array.toml`, but the loop's benches still simulate its schematic, because the extracted array misses row 2 in the interpolator bench (6.51 LSB at typical, see below and `signoff/pending`). The schematic array has lost its estimated wire loads, which LVS cannot match. Unless a row says otherwise, the figures come from the CI run, which is `.ci/run` on a clean clone of commit e4a14dd (8 cores, an empty HOME). That run ended SIGNOFF PASS for `kitap_pi_array` and SIGNOFF OPEN (exit 0) for `kitap`, with only the rows of the model, the finished logic and the flow open. It took 40 min 52 s of wall time and 191.9 CPU minutes (191 min 20.8 s of user and 30.1 s of system time), with all 39 Tcl tests passing. The CI run of fc9d827, whose circuits and array netlist are the same, gave the same figures in 38 min 8 s and 170.9 CPU minutes.
 
 The loop's rows are given in the following table, all from the schematic.
 
@@ -41,7 +41,7 @@ The loop's rows are given in the following table, all from the schematic.
 
 In that run the slow nodes were settled: the two cycles of each interpolator code differ in their cycle means by at most 2.38 mV on the triangles, 0.24 mV on the gate lines and 0.37 mV on the bias lines, and over the 32 averaged cycles of each tracking corner they move by at most 1.33, 0.26 and 0.37 mV. Without the wire estimates the schematic reads 0.89 and 1.57 LSB of INL at typical and fast_hot, against 0.75 and 1.23 LSB with them in the CI run of ba17dcc, and 1.24 and 2.72 LSB of phase error, against 0.36 and 1.75 LSB.
 
-The drawn array's own figures are given in the next table (CI run of fc9d827, `signoff run signoff/kitap_pi_array.toml`, on the extracted array unless a row says otherwise).
+The drawn array's own figures are given in the next table (CI run of e4a14dd, `signoff run signoff/kitap_pi_array.toml`, on the extracted array unless a row says otherwise).
 
 | Figure | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The layout is described in `doc/design.rst`, section 4, and plotted in `doc/pi_a
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-In the CI run of fc9d827 the three acquisitions took 41.8 CPU minutes, the eight interpolator runs 66.9 and the three tracking corners 68.2 (each run's own elapsed time, one thread, on the loaded machine), and the array's configuration, with its layout, DRC, LVS, extraction, three array_weights runs and its planted slip, about 4 CPU minutes (4 min 15 s of user time in a run of the same files outside CI). The whole run stays inside the budget of 200 CPU minutes and 45 minutes of wall time on 8 cores, so that it fits CI's 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured (`doc/design.rst`, section 3.1). With the extracted array an interpolator run's main part took 16 % longer at typical (bench run). `make test` took the 38 min 8 s of that CI run. `make demo` runs one acquisition on one core, about 14 minutes by the acquire bench's 41.8 CPU minutes for three corners; it was not timed on its own.
+In the CI run of e4a14dd the three acquisitions took 38.5 CPU minutes, the eight interpolator runs 63.1 and the three tracking corners 77.3 (each run's own elapsed time, one thread, on the loaded machine), and the array's configuration, with its layout, DRC, LVS, extraction, three array_weights runs and its planted slip, about 4 CPU minutes (4 min 15 s of user time in a run of the same files outside CI). The whole run stays inside the budget of 200 CPU minutes and 45 minutes of wall time on 8 cores, so that it fits CI's 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured (`doc/design.rst`, section 3.1). With the extracted array an interpolator run's main part took 16 % longer at typical (bench run). `make test` took the 40 min 52 s of that CI run. `make demo` runs one acquisition on one core, about 13 minutes by the acquire bench's 38.5 CPU minutes for three corners; it was not timed on its own.
 
 ## Use
 
