@@ -85,10 +85,10 @@ $(ARRAY_GDS): layout/kitap_pi_array.tcl layout/mend_gds.py
 # is the one that every bench simulates
 ARRAY_NETLIST := build/netlist/kitap_pi_array.spice
 
-$(ARRAY_NETLIST): $(ARRAY_GDS) scripts/drop_bodies.tcl
+$(ARRAY_NETLIST): $(ARRAY_GDS) scripts/reduce_netlist.tcl
 	mkdir -p build/netlist
 	signoff extract -D netlist= signoff/kitap_pi_array.toml kitap_pi_array
-	tclsh scripts/drop_bodies.tcl build/extracted/kitap_pi_array.spice $(ARRAY_NETLIST)
+	tclsh scripts/reduce_netlist.tcl build/extracted/kitap_pi_array.spice $(ARRAY_NETLIST)
 
 layout: $(ARRAY_GDS)
 

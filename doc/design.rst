@@ -336,6 +336,54 @@ one before the next code.
 3.1 Simulation cost
 ------------------------------------------------------------------------------
 
+The CI run of 4c35844 (``.ci/run`` on a clean clone, 8 cores, an empty
+HOME), the first with the extracted array in every bench, took 46 min 24 s
+of wall time and 228.1 CPU minutes (the ``times`` line: 227 min 27.8 s of
+user and 36.0 s of system time for the children), over the budget of 200
+CPU and 45 wall minutes. The CI run of ec6adbf, whose circuits and netlist
+are the same and whose figures agree to the last digit, took 42 min 40 s
+and 201.7 CPU minutes (201 min 11.8 s and 32.5 s). The next table gives
+each bench's CPU minutes, each run's own elapsed time with the machine
+loaded by the other runs, against the CI run of e4a14dd on the schematic
+array.
+
+================  =====  ==============  ==============  ==============
+Bench             Runs   Extracted,      Extracted,      Schematic,
+                         4c35844         ec6adbf         e4a14dd
+================  =====  ==============  ==============  ==============
+acquire           3      50.3            40.3            38.5
+interpolator      8      83.5            66.9            63.1
+tracking          3      85.3            85.1            77.3
+================  =====  ==============  ==============  ==============
+
+The array's configuration (layout, DRC, LVS, extraction, three
+array_weights runs and its planted slip) took about 2.7 CPU minutes
+(158.8 s of user time in a run of the same files outside CI). The
+whole-loop rate is about 8.5 CPU s a 10 ns cycle in the acquisitions
+(965 to 1034 s a run for the pre-run and 100 to 112 recorded cycles) and
+about 7.2 CPU s in the tracking runs' scored part (1438 s at typical for
+four runs of about 50 cycles), estimates from the runs' elapsed times.
+Alone on the machine, an interpolator run at typical took 432 s on the
+extracted array against 391 s on the schematic (bench runs), about 10 %
+more; in CI the runs took 498 to 716 s, because eight simulations share
+the memory of the machine. The tracking corners start only when the first
+interpolator runs end, about 12 minutes in, and end last, so they set the
+wall time.
+
+Cuts made for the extraction: grounding its couplings under 0.1 fF and
+dropping its shorted dummy resistors (design note 8.12). Grounding every
+coupling under 1 fF as well took the factoring of an interpolator run at
+typical from 46 to 39 s and moved its INL by 0.05 LSB (direct runs of the
+bench's deck); it was not taken for a 2 % gain. ngspice's KLU solver
+(``.options klu``) stopped on a singular matrix at the extraction's
+floating nodes and lost the schematic bench's first edge, so it was not
+taken either. The next cuts, not yet tried: starting the tracking corners
+first, which the order of the locked rows sets, by splitting the tracking
+deck's search run from its scored runs; and a shorter lead-in than the
+interpolator bench's 100 ns before its first code, which R18's 20 ns
+settling would allow. How many CPU minutes a 2-core machine needs has not
+been measured. The miss stands in ``signoff/pending`` (``ci_cost``).
+
 The CI run of ba17dcc (``.ci/run`` on a clean clone, 8 cores, schematic,
 an empty HOME) took 33 min 49 s of wall time and 163.9 CPU minutes (the
 ``times`` line: 163 min 30.6 s of user and 20.9 s of system time for the
@@ -483,28 +531,31 @@ the ``array_weights`` bench, capacitance only.
 4.1 Floorplan
 ------------------------------------------------------------------------------
 
-The block is 138.6 um wide and 471.8 um tall (65,385 um^2). The 64 unit
+The block is 138.6 um wide and 488.0 um tall (67,630 um^2). The 64 unit
 cells form an 8 by 8 grid at a column pitch of 8.8 um, inside a ring of
-dummy cells. Each cell holds its 1.6u/2u source, its four 1u/0.5u pair
-transistors in a row and their four rhigh resistors (0.5 um by 29.4 um,
-straight, ``bar 0``) above or below them. Rows are mirrored in pairs, so
-the two rows of a pair face one near channel that carries the gate and
-drain lines, and two neighbouring pairs share a far channel that carries
-the sources, the ``vbn`` lines and a substrate tie. A pair of rows is
-89.4 um tall. The dummy cells hold the same four rhigh resistors with both
-ends on ``vss`` and no transistors. The following table lists where the
-other parts sit.
+dummy cells. Each cell holds its four 1u/0.5u pair transistors in a row,
+their four rhigh resistors (0.5 um by 29.4 um, straight, ``bar 0``) above
+or below them, and beyond the resistors' far ends its two 0.5u/0.13u
+steering switches, its 1.6u/2u source and its two 0.5u/0.13u pull-ups.
+Rows are mirrored in pairs, so the two rows of a pair face one near channel
+that carries the gate and drain lines, and two neighbouring pairs share a
+far channel. From each row outwards the far channel holds the switches,
+the source with its ``vbn`` line, a substrate tie line, and a well shared
+with the next row that holds a well tie line to ``vdd`` and the pull-ups.
+A pair of rows is 93.8 um tall. The dummy cells hold the same four rhigh
+resistors with both ends on ``vss`` and no transistors. The following
+table lists where the other parts sit.
 
 ====================  ==========================================================
 Part                  Place
 ====================  ==========================================================
 Gate and drain lines  Metal3 in the four near channels, out to eight Metal4
                       spines on the array's right side
-Segment tracks        Metal4 over each column, one set of srca, srcb and tail
-                      for each segment in the column, down to 45 Metal3 buses
-Switches              15 groups of inverter, inverter and the two steering
-                      switches with their pull-ups, along the lower edge under
-                      the buses, with the select inputs at the edge
+Select tracks         Metal4 over each column at a 0.6 um pitch, ``sela`` and
+                      ``selb`` of each segment in the column, down to 30
+                      Metal3 buses
+Select drivers        15 pairs of inverters, one a segment, along the lower
+                      edge under the buses, with the select inputs at the edge
 Neutralisation        Four cap_cmim above the commutators, top plate on the
                       gate line
 Commutators           Two common-centroid quads right of the spines at the
@@ -512,8 +563,9 @@ Commutators           Two common-centroid quads right of the spines at the
                       right
 Loads                 Two rppd under the commutators, between two rppd dummy
                       strips tied to ``vdd``
-Supplies              ``vss`` and ``vbn`` spines on the left, ``vss`` and
-                      ``vdd`` lines on the right, joined to the switches' rails
+Supplies              ``vdd``, ``vbn`` and ``vss`` spines on the left, ``vss``
+                      and ``vdd`` lines on the right, joined to the drivers'
+                      rails
 ====================  ==========================================================
 
 4.2 Matching
@@ -543,10 +595,10 @@ Row, column  0     1     2     3     4     5     6     7
 0            C0    C1    C3    C5    C5    C3    C1    C0
 ===========  ====  ====  ====  ====  ====  ====  ====  ====
 
-Every cell keeps its own pairs and degeneration resistors, and a coarse
-segment's eight sources are eight devices with their drains joined by the
-segment's tail track. The two cells of a coarse segment in one column share
-that column's three tracks.
+Every cell keeps its own pairs, degeneration resistors, source, switches
+and pull-ups, and steers its own unit current, so a segment's cells share
+only their two select lines. The two cells of a coarse segment in one
+column share that column's two tracks.
 
 Each near channel is symmetric about its centre. From the top it carries
 ``ga_p``, ``gb_p``, a ``vss`` shield, ``da_n``, ``db_n``, ``db_p``,
@@ -574,119 +626,116 @@ lines 3.6 um apart from the upper quad down to the loads.
 Magic extracts capacitance only. The next table gives each line's total
 extracted wiring capacitance, which replaces the estimates of 30 fF on each
 gate and drain line and 20 fF on each summing line that the schematic
-carried before (extracted netlist of the run below).
+carried before (netlist of ``make netlist`` at 4c35844, the commit of the CI run in
+README).
 
 ============  ======  ============  ======
 Line          fF      Line          fF
 ============  ======  ============  ======
-``ga_p``      150.0   ``ga_n``      159.8
-``gb_p``      164.4   ``gb_n``      152.9
-``da_p``      147.0   ``da_n``      136.4
-``db_p``      143.1   ``db_n``      146.7
-``out_p``     23.1    ``out_n``     23.1
+``ga_p``      147.3   ``ga_n``      158.5
+``gb_p``      163.8   ``gb_n``      152.1
+``da_p``      144.9   ``da_n``      134.4
+``db_p``      140.5   ``db_n``      144.0
+``out_p``     22.8    ``out_n``     22.7
 ============  ======  ============  ======
 
 A drain line gathers 64 drops of about 6.8 um on Metal2, about 350 um of
 channel line and exit on Metal3 and 280 um of spine on Metal4. Of the
-147 fF on ``da_p``, 48 fF go to ``vss``, 45 fF to the other drain lines,
-26 fF to the gate lines and 20 fF to the segment tracks and cell nodes that
-cross it. The p and n lines differ by up to 11 fF, because their spines and
-exits differ in length. The whole array holds 10.56 pF of wiring in
-7,507 coupling capacitors.
+144.9 fF on ``da_p``, 48.7 fF go to ``vss``, 45.6 fF to the other drain
+lines, 25.7 fF to the gate lines, 11.0 fF to the select tracks that cross
+it and 13.1 fF to the cells' nodes. The p and n lines differ by up to
+11 fF, because their spines and exits differ in length. Each coarse
+segment's select lines carry 320 to 450 fF and each fine segment's 50 to
+95 fF, and a cell's own ``srca``, ``srcb`` and ``tail`` about 1.4 fF each.
 
 The following table gives ``array_weights`` on the extracted array at every
 corner and on the schematic at typical (``signoff run
-signoff/kitap_pi_array.toml`` and ``signoff sim --schematic``).
+signoff/kitap_pi_array.toml`` and ``signoff sim --schematic``, bench runs
+of 4c35844, the commit of the CI run in README).
 
-===========  ===========  =========  ================  ========  =========
-Corner       Netlist      INL, LSB   Output pole, ns   gm, uS    CPU, min
-===========  ===========  =========  ================  ========  =========
-typical      extracted    0.042      0.818             908.3     10 (0.8)
-slow_cold    extracted    0.043      0.917             706.4     31 (0.8)
-fast_hot     extracted    0.047      0.731             1255.4    8 (0.8)
-typical      schematic    0.047      0.334             908.3     0.4
-===========  ===========  =========  ================  ========  =========
+===========  ===========  =========  ================  ========
+Corner       Netlist      INL, LSB   Output pole, ns   gm, uS
+===========  ===========  =========  ================  ========
+typical      extracted    0.044      0.814             908.2
+slow_cold    extracted    0.043      0.913             706.3
+fast_hot     extracted    0.048      0.727             1255.3
+typical      schematic    0.043      0.334             908.2
+===========  ===========  =========  ================  ========
 
 The static weights hardly move, because capacitance does not enter them.
 The output pole does: the drain lines carry four to five times the 30 fF
-that the schematic's estimate gave them, and the pole at typical is 0.818 ns
-against 0.455 ns with the estimates and 0.334 ns with no wiring. R14 put
-0.76 LSB of interpolator INL on a pole of 0.82 ns, against a share of
-0.3 LSB, so the drain lines need a shorter or higher route. The CPU
-minutes in parentheses are those of the netlist without the resistor bodies
-below, about 0.8 minutes a corner.
+that the schematic's estimate gave them, and the pole at typical is 0.814 ns
+against 0.455 ns with the estimates and 0.334 ns with no wiring. Its share
+of the interpolator's INL is given in section 4.5.
 
 Magic leaves each resistor's body as a node of its own, joined to no device
-and held only by its capacitance to every wire within 8 um. The 404 bodies
-hold 1.63 pF, of which only 57 fF couple to nets other than ``vss``, but
-those couplings fill in the circuit matrix: an operating point and the
-216-point AC sweep of ``array_weights`` take 25 s of analysis, 22 s of them
-in factoring. The kit's rhigh and rppd models carry each body's capacitance
-to the substrate already, so ``make netlist`` writes Magic's netlist
-(``signoff extract``) without every capacitor that touches a node with no
-device terminal (``scripts/drop_bodies.tcl``). It keeps 4,214 capacitors
-and 8.93 pF of the 10.56 pF, and both configurations simulate it
-(``extracted`` in ``signoff/kitap_pi_array.toml``). On it the output pole is
-the same 0.818 ns at typical, and ``array_weights`` takes 2.5 CPU minutes
-for the three corners (``signoff sim`` of the three corners on commit
-fc9d827's netlist) instead of 8 to 31 minutes a corner.
+and held only by its capacitance to every wire within 8 um. Those bodies
+hold 1.63 pF, of which only some 60 fF couple to nets other than ``vss``,
+but those couplings fill in the circuit matrix: an operating point and the
+216-point AC sweep of ``array_weights`` took 25 s of analysis, 22 s of them
+in factoring. The kit's rhigh and rppd models carry each body's
+capacitance to the substrate already, so ``make netlist`` writes Magic's
+netlist (``signoff extract``) without every capacitor that touches a node
+with no device terminal (``scripts/reduce_netlist.tcl``). The same script
+grounds each coupling under 0.1 fF between two nets other than ``vss`` and
+``vdd``: its value goes from each of its two nets to ``vss``, and each
+net's capacitors to ``vss`` are summed into one. Those 3,777 couplings hold
+93 fF, under 2 % of the 5.13 pF kept, yet they took the factoring of an
+interpolator run at typical from 46 to 150 s and its main part from 403 to
+559 s, while its INL moved by 0.016 LSB (1.599 against 1.615 LSB, direct
+runs of the bench's deck). The script also drops the 146 dummy resistors,
+both ends on one rail, which carry nothing but added some 730 equations
+(design note 8.12). Both configurations simulate the reduced netlist
+(``extracted``), which keeps 1,504 capacitors.
 
 .. figure:: pi_array_layout.png
    :width: 40 %
 
    The drawn array (``make layout-png``): the grid with its dummy ring and
-   tracks, the spines, capacitors, commutators and loads on the right, and
-   the switch groups along the lower edge.
+   select tracks, the spines, capacitors, commutators and loads on the
+   right, and the select drivers along the lower edge.
 
-4.5 The extracted array in the interpolator
+4.5 The extracted array in the benches
 ------------------------------------------------------------------------------
 
-The loop's configuration still simulates the schematic array, because the
-extracted array misses row 2 in the interpolator bench. The next table gives
-the INL of one ``signoff sim`` run of the ``interpolator`` bench at typical
-for each netlist (bench runs outside CI, fc9d827's circuits).
+``signoff/kitap.toml`` gives kitap_pi_array its layout and the reduced
+netlist as ``extracted``, so every bench that holds the array simulates
+the drawn array among the other blocks' schematics. The next table gives
+the rows that those benches carry on the extracted array and on the
+schematic (the extracted figures from the CI run of 4c35844, the schematic
+ones from the CI run of e4a14dd, whose schematic array steered a segment
+from the lower edge).
 
-==================================================  ==========  ==========
-Array in the bench                                  typical     fast_hot
-==================================================  ==========  ==========
-Schematic with the former wire estimates (CI)       0.75        1.23
-Extracted                                           6.51        7.36
-Extracted, every coupling capacitor grounded        5.71
-Extracted, gate-to-drain couplings grounded         6.38
-Extracted, no capacitance on the pair sources       6.62
-Extracted, no capacitance on the segment nets       1.49
-Schematic, 140 fF on each drain line                0.76
-Schematic, 155 fF on each gate line                 0.58
-==================================================  ==========  ==========
+========================================  =====  =========  =========  =========
+Figure                                    Limit  typical    slow_cold  fast_hot
+========================================  =====  =========  =========  =========
+Lock, cycles, extracted                   120    69         60         72
+Lock, cycles, schematic                   120    72         66         67
+Interpolator INL, LSB, extracted          3      1.60       1.79       1.38
+Interpolator INL, LSB, schematic          3      0.89       0.73       1.57
+INL in 5 samples, LSB, extracted          3      1.74 to 2.49
+INL in 5 samples, LSB, schematic          3      1.26 to 1.69
+Phase error, LSB, extracted               4      0.73       3.61       0.36
+Phase error, LSB, schematic               4      1.24       1.42       2.72
+Tracking start, LSB, extracted            8      3.5        3.5        3.5
+========================================  =====  =========  =========  =========
 
-Neither the drain lines' nor the gate lines' capacitance explains the miss,
-and grounding the couplings leaves most of it. The extracted phase runs
-about 340 ps later than the schematic's at codes 0 and 128, where one
-channel carries everything, and up to 89 ps earlier at codes 80 and 208,
-early in the quadrants where the channels' signs differ, a swing of about
-11 LSB. The summing lines' swing also varies from 0.124 to 0.141 V over
-the codes, while that of the schematic with 140 fF drain lines stays at
-0.170 V. The slow nodes were settled less well on the extraction: the two
-cycles of each code differ in their cycle means by at most 2.85 mV on the
-triangles, 0.68 mV on the gate lines and 1.15 mV on the bias lines at
-typical (3.62, 0.72 and 1.79 mV at fast_hot), against 2.20, 0.24 and
-0.32 mV on the schematic in CI. A gate-line residue of 0.7 mV moves a
-crossing by about half an LSB, far less than the miss.
+Every row stays met, and the stretch row of 2 LSB at typical reads
+1.60 LSB. The phase error at slow_cold keeps 0.39 LSB of margin. The
+drain lines' share of the INL is modest: the same interpolator deck with
+every capacitor on the four drain lines removed reads 1.54 LSB at typical
+against 1.60 and 1.46 LSB at slow_cold against 1.79 (direct runs of the
+bench's deck), so the output pole gives about 0.06 LSB at typical and
+0.33 LSB at slow_cold. The schematic of the array that steers in each cell
+reads 0.92 LSB at typical and 1.57 LSB at fast_hot (``--schematic`` bench
+runs).
 
-The segment nets cause it. Each coarse segment's ``srca``, ``srcb`` and
-``tail`` nets carry 450 to 680 fF and each fine segment's about 125 fF,
-where the schematic has none, and without that capacitance the extracted
-array reads 1.49 LSB. Nearly all of it couples one segment's track to the
-next: of the 510 fF on ``xcoarse0_srca``, 476 fF go to other segment nets
-and 28 fF to ``vss``. The tracks of all the segments that a column uses run
-side by side at a 0.48 um pitch over the column's full height, so a segment
-that changes channel swings its nets by most of a volt next to the
-high-impedance tails and source nodes of the others. The next route must
-keep the segments' tracks apart or shielded from each other, and the entry
-stands in ``signoff/pending`` (``pi_array_in_benches``). The table's last
-run is the bench's deck run by ngspice and ``scripts/figures.tcl``
-directly, because a netlist without the segment capacitance holds under
-half of Magic's and signoff refuses it.
+The first floorplan steered each segment from the lower edge, and its
+tracks put 450 to 680 fF on a coarse segment's source nodes. On that
+extraction the interpolator read 6.51 LSB at typical and 7.36 LSB at
+fast_hot (bench runs of fc9d827's circuits), and the runs that located the
+cause are in design note 8.10. Steering inside each cell (note 8.11) took
+the source nodes to about 1.4 fF each.
 
 5. Corner crossings
 ================================================================================
@@ -719,22 +768,27 @@ so startup, quadgen and slicer_offset then run at the corner's own
 ``vddd``. The crossings are therefore corners of their own, and a case that
 must stay in CI is written as a row on the locked corner with ``at``.
 
-The crossings configuration includes ``signoff/kitap.toml`` whole, so a
+The crossings configuration includes ``signoff/kitap.toml`` whole, so the
 ``layout`` key that kitap_pi_array gets there moves these runs to the
-extracted array too. The figures below are all from the schematic.
+extracted array too. The array_weights and interpolator figures below are
+from the extracted array; startup, quadgen and slicer_offset hold no array.
 
 5.1 Results
 ------------------------------------------------------------------------------
 
-The crossings were run by ``make crossings`` at commit e4cf36d, whose
-circuits are those of 67e9ec9 and of the CI run of ba17dcc, on 23 December
-2026. The three corners come from one run of the same short benches
-(``signoff sim crossings/kitap_crossings.toml startup quadgen slicer_offset
-array_weights --corner typical,slow_cold,fast_hot --samples 0 -j 4``, the
-same commit and day), from the CI run of ba17dcc for the interpolator, and
-from design review R14 for ``interp_headroom``. ``interp_headroom`` was run
-at the crossings by ``signoff sim crossings/kitap_crossings.toml
-interp_headroom --corner ... --schematic -j 4``, the same commit and day.
+The crossings of startup, quadgen and slicer_offset were run by ``make
+crossings`` at commit e4cf36d on 23 December 2026, and their three corners
+by one run of the same short benches (``signoff sim
+crossings/kitap_crossings.toml startup quadgen slicer_offset
+--corner typical,slow_cold,fast_hot --samples 0 -j 4``, the same commit
+and day); these blocks have not changed since. The array_weights and
+interpolator rows at the crossings come from ``make crossings`` on the
+extracted array of 4c35844, the commit of the CI run in README, the same day, and
+at the three corners from that CI run. ``interp_headroom`` probes devices
+inside the array, so it runs on the schematic only: its rows come from
+``signoff sim crossings/kitap_crossings.toml interp_headroom --corner ...
+--schematic -j 4`` at e4cf36d, whose array steered each segment from the
+lower edge, and from design review R14.
 The next table gives each bench's main figures, with the three corners
 first. A blank is a figure that the reference run does not give. The
 triangle rows come from quadgen: the largest distance of a triangle's cycle
@@ -754,45 +808,51 @@ quadgen idd_ua                      145.9    117.6      180.7     155.8         
 slicer phase_offset_lsb             0.14     0.01       -0.58     -1.17          0.25           -2.23          1.54
 slicer idd_ua                       112.7    88.0       142.8     127.0          88.5           117.7          108.2
 slicer dec_late_100ps               1        1          1         1              1              1              1
-array_weights inl_lsb               0.047    0.043      0.047     0.066          0.062          0.073          0.034
-array output_pole_ns                0.455    0.499      0.409     0.427          0.539          0.445          0.495
-interpolator inl_lsb                0.75     0.70       1.23      1.14           0.67           0.64           0.67
-squarer_delay_spread_ps             29.9     25.6       16.6      18.5           31.0           20.5           26.0
-interpolator step8_ps                                             338.1          310.4          314.7          302.8
-interpolator idd_ua                                               352.6          234.3          310.9          291.6
-settle_triangle_mv                                                2.16           1.78           2.25           1.90
+array_weights inl_lsb               0.044    0.043      0.048     0.067          0.062          0.074          0.032
+array output_pole_ns                0.814    0.913      0.727     0.760          0.958          0.807          0.870
+interpolator inl_lsb                1.60     1.79       1.38      1.34           2.49           1.81           1.60
+squarer_delay_spread_ps             28.8     26.0       24.2      29.3           102.1          39.0           32.7
+interpolator step8_ps               270.9    256.7      296.7     291.7          273.1          270.7          272.7
+interpolator idd_ua                 334.8    256.8      432.6     383.6          265.4          341.3          329.9
+settle_triangle_mv                  2.38     2.18       2.64      2.47           2.21           2.77           2.16
+settle_gate_mv                      0.52     0.50       0.63      0.57           0.43           0.75           0.58
 pair_margin_mv                               368.2      117.2     75.2           279.7          258.7          211.9
 commutator_drop_mv                           47.4       125.5     105.8          52.7           98.8           63.3
 ==================================  =======  =========  ========  =============  =============  =============  ============
 
 Every block starts and works at every crossing, and every row of the
 specification that these benches carry holds there: bias start-up within
-200 ns and interpolator INL within 3 LSB (and within the 2 LSB of the
-typical stretch row). Three figures of the plan are missed:
+200 ns and interpolator INL within 3 LSB, 2.49 LSB at most (at
+slow_hot_1v08; the stretch row of 2 LSB is judged at typical only). Three
+figures of the plan are missed:
 
 * At fast_hot_1v08 the smallest saturation margin of a conducting pair is
   75.2 mV, against the 0.1 V that the plan asks at the extreme corners
-  (design note 8.1). It is not mended yet.
-* The squarer's delay spread exceeds 20 ps at three crossings, 31.0 ps at
-  most, within the 25.0 to 37.4 ps of the typical mismatch samples. It is
-  the miss that ``signoff/pending`` already lists (design note 7.3).
+  (design note 9.1). It is not mended yet.
+* The squarer's delay spread exceeds 20 ps at every crossing, and reaches
+  102.1 ps at slow_hot_1v08, where the squarer's delay is about 1.9 ns and
+  the sum crosses zero at 18 to 22 mV a 100 ps. It is the miss that
+  ``signoff/pending`` already lists (design note 7.3); the INL that
+  ``pi_clk`` carries there, 2.49 LSB, holds it.
 * The slicer's decision flips up to 2.23 LSB before the tone's crossing at
-  slow_cold_bcs and 1.54 LSB after it at fast_hot_wcs (design note 8.2).
+  slow_cold_bcs and 1.54 LSB after it at fast_hot_wcs (design note 9.2).
   The offset is the same for every delay at one corner, so the zero-delay
   subtraction of row 3 removes it, and row 4 judges only its spread under
   mismatch.
 
 No case is a row yet. The pair margin has no row of its own, and the
-interpolator's INL at fast_hot_1v08 meets its limit.
+interpolator's INL meets its limit at every crossing.
 
 5.2 Cost
 ------------------------------------------------------------------------------
 
-``make crossings`` took 7 min 59 s of wall time and 27.9 CPU minutes on 4
-cores (27 min 52.6 s of user and 3.5 s of system time). The next table gives
-each run's CPU time, from ngspice's own count for the interpolator (to the
-start of its measurements) and from the same decks run again one at a time
-for the others.
+``make crossings`` on the extracted array took 9 min 56 s of wall time and
+38.8 CPU minutes on 4 cores (38 min 44.5 s of user and 6.5 s of system
+time), while three other simulations shared the machine. On the schematic
+array at e4cf36d it took 7 min 59 s and 27.9 CPU minutes. The next table
+gives each run's CPU time on the schematic array, from ngspice's own count
+for the interpolator (to the start of its measurements) and from the same
+decks run again one at a time for the others.
 
 =================  =================================  ===============
 Bench              CPU minutes a run                  Runs

@@ -295,6 +295,18 @@ named.
     benches keep 1e-3 (note 4.13), where a single edge can carry such a
     bump, 0.13 LSB in this run.
 
+4.21 The extracted array took CI over its budget
+    With the extracted array in every bench the CI run of 4c35844 took
+    228.1 CPU minutes and 46 min 24 s, against 200 and 45. Alone, an
+    interpolator run costs about 10 % more on the extraction (432 against
+    391 s at typical), but under CI's eight simultaneous runs the runs took
+    498 to 716 s, and the acquire, interpolator and tracking benches grew
+    by 11.8, 20.4 and 8.0 CPU minutes over the schematic's CI run. The
+    CI run of ec6adbf, with the same circuits, took 201.7 CPU minutes and
+    42 min 40 s, so the cost moves by over 10 % from run to run. The
+    netlist reduction of note 8.12 is the cut made; the miss and the next
+    cuts stand in section 3.1 of the design and in ``signoff/pending``.
+
 5. Loop
 ================================================================================
 
@@ -502,7 +514,8 @@ named.
     31 s without the bodies (runs of the bench's deck cut at 60 ns). The
     kit's rhigh and rppd models hold each body's capacitance to the
     substrate, so ``make netlist`` drops every capacitor on a node that no
-    device terminal touches (``scripts/drop_bodies.tcl``), and both
+    device terminal touches (``scripts/drop_bodies.tcl``, now
+    ``scripts/reduce_netlist.tcl``), and both
     configurations simulate that netlist. ``array_weights`` then takes
     about 0.8 CPU minutes a corner, and an interpolator run's main part
     394 s at typical against 340 s on the schematic.
@@ -523,20 +536,70 @@ named.
     that keeps every device within LVS's 1 % leaves the static weights
     alone, so no layout slip is left for ``array_weights_inl`` alone.
 
-8.10 The extracted array misses row 2 in the interpolator
-    On the extracted array the interpolator bench reads 6.51 LSB of INL at
-    typical and 7.36 LSB at fast_hot, against 0.75 and 1.23 LSB on the
-    schematic, while ``array_weights`` on both agrees within 0.005 LSB.
-    Runs with 140 fF on each schematic drain line and with 155 fF on each
-    gate line read 0.76 and 0.58 LSB, the extraction with every coupling
-    grounded 5.71 LSB and without the pair sources' capacitance 6.62 LSB.
-    Without the capacitance of the segments' ``srca``, ``srcb`` and
-    ``tail`` nets it reads 1.49 LSB (bench runs at typical). Those nets
-    carry 450 to 680 fF in a coarse segment, almost all of it to the other
-    segments' tracks, which run side by side at a 0.48 um pitch down each
-    column. The loop's configuration keeps the schematic array until the
-    tracks are kept apart or shielded (``pi_array_in_benches`` in
-    ``signoff/pending``).
+8.10 The extracted array missed row 2 in the interpolator
+    In the first floorplan each segment's switches sat along the lower
+    edge, and its ``srca``, ``srcb`` and ``tail`` nets ran as Metal4
+    tracks at a 0.48 um pitch down every column it used. On that extracted
+    array the interpolator bench read 6.51 LSB of INL at typical and
+    7.36 LSB at fast_hot, against 0.75 and 1.23 LSB on the schematic, while
+    ``array_weights`` on both agreed within 0.005 LSB. Runs with 140 fF on
+    each schematic drain line and with 155 fF on each gate line read 0.76
+    and 0.58 LSB, the extraction with every coupling grounded 5.71 LSB and
+    without the pair sources' capacitance 6.62 LSB. Without the capacitance
+    of the segment nets it read 1.49 LSB (bench runs at typical of
+    fc9d827's circuits). Those nets carried 450 to 680 fF in a coarse
+    segment and about 125 fF in a fine one, mostly to the segment's own
+    neighbouring tracks. Grounding the couplings left most of the miss, so
+    the total capacitance and not the coupling set it. By hand, a segment
+    that changes channel swings its newly conducting side from ``vdd``
+    down by about 0.8 V, which its 32 uA takes some 15 ns to slew on
+    600 fF (and a fine segment's 4 uA some 25 ns on 125 fF), while the
+    bench reads each code's edge about 8 ns after the array changes. These
+    nets were not saved in those runs, so the slewing is the estimate, not
+    a waveform. The fix is note 8.11.
+
+8.11 Steering moved into the cells
+    Each cell now holds its own unit source, its two steering switches
+    (0.5u/0.13u) and its two pull-ups, beyond its resistors' far ends,
+    and only the select lines run down the columns (``sela`` and ``selb``
+    of each segment, 0.6 um apart, driven by 4u/4u inverters for a coarse
+    segment and 1u/2u for a fine one along the lower edge). A cell's
+    ``srca``, ``srcb`` and ``tail`` now carry about 1.4 fF of wiring each,
+    and the select lines, which are driven, 320 to 450 fF. The schematic
+    array steers cell by cell in the same way and reads 0.92 LSB at
+    typical and 1.57 LSB at fast_hot, against 0.89 and 1.57 LSB before
+    (``--schematic`` bench runs). The extracted array reads
+    1.615 LSB at typical (bench run), against 6.51 LSB with the tracks,
+    and the loop's configuration now simulates it (section 4.5 of the
+    design). The pull-ups share a well with the next row's, which put a
+    well and two tie lines into each far channel and added 4.4 um to each
+    pair of rows, 2,245 um^2 in all.
+
+8.12 Small couplings filled in the matrix
+    With the steering in the cells the extracted netlist held 5,281
+    capacitors for 5.13 pF, and an interpolator run's main part took 559 s
+    at typical, 150 s of it factoring, against 347 s on the schematic. The
+    3,777 couplings under 0.1 fF between two signal nets hold 93 fF.
+    ``scripts/reduce_netlist.tcl`` grounds each at both ends and sums each
+    net's capacitors to ``vss``, which leaves 1,504 capacitors. The run's
+    main part then took 403 s, 46 s of it factoring, and its INL moved
+    from 1.615 to 1.599 LSB (direct runs of the bench's deck, two at a
+    time on the 8 cores). The 146 dummy resistors, both ends on one rail,
+    added about 730 equations through their models' internal nodes; the
+    script drops them as LVS does, and a whole run at typical then took
+    432 s against 448 s, at 1.602 LSB (bench run).
+
+8.13 Devices and straps of the new far channel
+    The kit's 0.3u PMOS with its gate contact below the channel puts that
+    contact's Metal1 within 0.18 um of its drain's (M1.b, in every
+    mirrored row), so the pull-ups are 0.5 um wide like the switches, in
+    the schematic too. The unit source's full-width gate contact, with
+    the generator's via, left no room for a Metal1 or Metal2 strap from
+    its source to the tie line (M1.b, M2.b); the source now rises in
+    Metal2 over a gate contact drawn without its via. A via pad at a
+    strap's end beside a switch's drain strap left a 0.17 um notch
+    (M1.b), and the two select stubs under a switch's gate stack stood
+    0.17 um apart (M3.b); narrow pads and a 0.6 um stub pitch mend both.
 
 9. Corner crossings
 ================================================================================

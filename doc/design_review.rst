@@ -187,10 +187,11 @@ following table gives each, with its state in this design.
      - The interpolator bench will run with the extracted pi_array among the
        schematic bias, quadgen, pi_input and squarer, at every corner and
        with mismatch
-     - Open: pi_array is drawn and its extraction was run in the
-       interpolator bench at typical and fast_hot (bench runs), where it
-       reads 6.51 and 7.36 LSB of INL, so rows 2 are still judged on the
-       schematic array (design note 8.10)
+     - Done: every bench of ``signoff/kitap.toml`` that holds the array
+       simulates its extraction. The interpolator reads 1.60, 1.79 and
+       1.38 LSB of INL at typical, slow_cold and fast_hot and 1.74 to
+       2.49 LSB in the five typical samples (CI run of 4c35844). The first
+       floorplan's extraction read 6.51 LSB at typical (design note 8.10)
 
 3. Review of the segmented array
 ================================================================================
@@ -219,20 +220,26 @@ are given in the table.
        with damped trapezoidal integration, and per-bench CPU minutes of
        50.9 (tracking), 22.7 (acquire) and 40.3 (interpolator, 10 over its
        share) in a CI run of 119.5 CPU minutes (CI run of 3b6628f). With the
-       extracted array the whole loop was not run, because the loop's
-       configuration keeps the schematic array (design note 8.10). One
-       interpolator run at typical took 394 s in its main part on the
-       extracted array and 340 s on the schematic (bench run and CI run of
-       a1e2092), about 16 % more
+       extracted array in every bench (CI run of 4c35844): about 8.5 CPU s
+       a cycle in the acquisitions and 7.2 in the tracking runs' scored
+       part, and 50.3 (acquire), 83.5 (interpolator) and 85.3 (tracking)
+       CPU minutes in a CI run of 228.1 CPU minutes and 46 min 24 s, and
+       40.3, 66.9 and 85.1 in one of 201.7 CPU minutes and 42 min 40 s (CI
+       run of ec6adbf, the same circuits), against the budget of 200 and
+       45. The miss, its shares and the next cuts are
+       in the design, section 3.1, and in ``signoff/pending``
    * - R12
      - A segment merged by summed width simulates a different rhigh, about
        0.8 LSB of DNL at each coarse step
      - Degrades rows 2 and 3
-     - Pairs and resistors are never merged, and sources merge only by m = 8
-       on the kit's device
-     - ``array_weights`` at typical: 0.047 LSB on the schematic and 0.042 LSB
-       on the extracted array, which agree within 0.005 LSB (``signoff run
-       signoff/kitap_pi_array.toml`` and a ``--schematic`` bench run)
+     - Pairs and resistors are never merged. Sources first merged only by
+       m = 8 on the kit's device; each cell now has its own source and
+       switches (design note 8.11)
+     - ``array_weights`` at typical: 0.043 LSB on the schematic and 0.044 LSB
+       on the extracted array, which agree within 0.002 LSB (``signoff run
+       signoff/kitap_pi_array.toml`` and a ``--schematic`` bench run of the
+       array that steers in each cell). The first floorplan read 0.047 and
+       0.042 LSB
    * - R13
      - The new bus was named ``fine``, which the integrator already uses
      - Blocks the build
@@ -274,13 +281,13 @@ gives the five findings, each with its fix and the run that covers it
        368.2 mV at slow_cold and 117.2 mV at fast_hot over the codes of the run, with the commutator dropping 47.4 and 125.5 mV. The switches are 10 um (6 um left 50.8 mV at
        fast_hot). ``array_weights``: output pole 0.455 ns at typical and
        0.499 ns at slow_cold on the schematic with its former wire
-       estimates (bench runs), and 0.818 ns at typical and 0.917 ns at
+       estimates (bench runs), and 0.814 ns at typical and 0.913 ns at
        slow_cold on the extracted array (``signoff run
        signoff/kitap_pi_array.toml``), a miss listed in ``signoff/pending``.
-       Its share of the INL was not measured on the extraction, because
-       the extracted array misses row 2 by more (6.51 LSB at typical,
-       design note 8.10); a schematic run with 140 fF on each drain line
-       read 0.76 LSB (bench run)
+       Its share of the INL on the extraction, from the interpolator deck
+       run with and without every capacitor on the four drain lines
+       (direct runs of the bench's deck): 1.60 against 1.54 LSB at typical,
+       about 0.06 LSB, and 1.79 against 1.46 LSB at slow_cold, about 0.33 LSB
    * - R15
      - A unit pair's offset flips with its channel's sign, about 0.4 LSB
        sigma a code

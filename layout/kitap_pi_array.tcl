@@ -26,9 +26,19 @@ set drop_offset   0.9
 set pair_y        6.8
 set near_y        8.65
 set far_y         [expr {$near_y + $rhigh_length + 0.56}]
-set stub_y        [dict create srca 0.8 srcb 1.6 tail 2.4]
-set source_y      [expr {$far_y + 3.9}]
-set tap_y         [expr {$source_y + 2.2}]
+
+# Beyond the resistors' far ends: the steering switches, the unit source,
+# a substrate tie, then a well shared with the next row, holding a well tie
+# and the pull-ups. The pull-ups' gate stubs stand 0.9 and 1.5 um out.
+set switch_y      [expr {$far_y + 1.15}]
+set select_y      [dict create sela [expr {$far_y + 2.05}] selb [expr {$far_y + 2.65}]]
+set source_y      [expr {$far_y + 2.6}]
+set ptap_y        [expr {$far_y + 4.5}]
+set well_y        [expr {$far_y + 5.0}]
+set ntap_y        [expr {$far_y + 5.5}]
+set pullup_y      [expr {$far_y + 6.46}]
+set pullup_stub   [dict create sela 0.9 selb 1.5]
+set tap_y         [expr {$pullup_y + 1.85}]
 set pair_pitch    [expr {2 * $tap_y}]
 
 # Near channel lines, from the channel's centre. The drain lines keep 1.1 um
@@ -41,7 +51,9 @@ set lines {
 # Each pair's gate and drain line
 set pair_nets {{ga_p da_n} {ga_n da_p} {gb_p db_n} {gb_n db_p}}
 
-set track_pitch   0.48
+# Select tracks, two a segment in each column it uses. They are driven
+# lines, so only their own edges ride on them.
+set track_pitch   0.6
 set bus_pitch     0.5
 set group_pitch   7.2
 
@@ -194,8 +206,9 @@ proc port_label {name layer x y} {
 # downwards (side -1). Its resistors are drawn at length and reach the fixed
 # far-end positions by straps, so the cell pitch does not follow length.
 proc unit_cell {name x0 yc side length tracks} {
-    global pair_x drop_offset pair_y near_y far_y stub_y source_y tap_y
-    global lines pair_nets rhigh_width track_ends stub_ends wire
+    global pair_x drop_offset pair_y near_y far_y switch_y select_y source_y
+    global ptap_y ntap_y pullup_y pullup_stub lines pair_nets rhigh_width
+    global track_ends wire
 
     set gate_contacts [expr {$side > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
     set near_end [expr {$side > 0 ? "R2" : "R1"}]
@@ -237,53 +250,81 @@ proc unit_cell {name x0 yc side length tracks} {
         vwire metal1 $rx $ry [expr {$yc + $side * $far_y}]
     }
 
-    # far-end straps to the segment's source nodes
+    # far-end straps, each pair's two resistors joined
     set head [expr {$yc + $side * $far_y}]
     set heads {}
     foreach x $pair_x { lappend heads [expr {$x0 + $x + 0.44}] }
     hwire metal1 [lindex $heads 0] [lindex $heads 1] $head 0.3
     hwire metal1 [lindex $heads 2] [lindex $heads 3] $head 0.3
-    set risers [dict create \
-        srca [expr {([lindex $heads 0] + [lindex $heads 1]) / 2}] \
-        srcb [expr {([lindex $heads 2] + [lindex $heads 3]) / 2}]]
-    foreach net {srca srcb} {
-        set x [dict get $risers $net]
-        set y [expr {$yc + $side * ($far_y + [dict get $stub_y $net])}]
-        via 1 $x $head
-        vwire metal2 $x $head $y
-        via 2 $x $y
-    }
 
-    # unit source
-    set source_contacts [expr {$side > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
-    set source [device sg13_lv_nmos ${name}_m4 D [expr {$x0 + 4.4 - 1.19}] \
-        [expr {$yc + $side * $source_y}] w 1.6 l 2 nf 1 viasrc 0 {*}$source_contacts]
+    # steering switches, drains on the straps, sources on one tail line
+    set outward [expr {$side > 0 ? {topc 1 botc 0} : {topc 0 botc 1}}]
+    set switch_line [expr {$yc + $side * $switch_y}]
+    foreach net {sela selb} offset {2.34 6.34} index {6 7} {
+        set switch [device sg13_lv_nmos ${name}_m$index D [expr {$x0 + $offset}] $switch_line \
+            w 0.5 l 0.13 nf 1 viasrc 0 viadrn 0 viagate 0 {*}$outward]
+        lassign [pin $switch D] dx dy
+        lassign [pin $switch S] sx sy
+        lassign [pin $switch G] gx gy
+        vwire metal1 $dx $head $dy
+        via 1 $sx $sy turned
+        dict set tail_ends $net $sx
+        set y [expr {$yc + $side * [dict get $select_y $net]}]
+        vstrap metal1 $gx $gy $y
+        stack $gx $y 1 3
+        dict set gates $net [list $gx $y]
+    }
+    hwire metal2 [dict get $tail_ends sela] [dict get $tail_ends selb] $switch_line
+
+    # unit source, its drain down to the tail line
+    set source [device sg13_lv_nmos ${name}_m5 D [expr {$x0 + 3.6}] \
+        [expr {$yc + $side * $source_y}] w 1.6 l 2 nf 1 viasrc 0 viagate 0 {*}$outward]
     lassign [pin $source D] dx dy
     lassign [pin $source S] sx sy
     lassign [pin $source G] gx gy
-    set tail_y [expr {$yc + $side * ($far_y + [dict get $stub_y tail])}]
-    vwire metal2 $dx $dy $tail_y
-    via 2 $dx $tail_y
-    dict set risers tail $dx
-    hwire metal1 $sx [expr {$sx + 0.55}] $sy
-    vwire metal1 [expr {$sx + 0.55}] $sy [expr {$yc + $side * $tap_y}]
-    via 2 $gx $gy
+    vwire metal2 $dx $dy $switch_line
+    set tie [expr {$yc + $side * $ptap_y}]
+    via 1 $sx $sy turned
+    vwire metal2 $sx $sy $tie
+    via 1 $sx $tie
+    stack $gx $gy 1 3
+    set bias_y $gy
+
+    # pull-ups in the shared well, drains up from the straps' ends
+    set pullup_line [expr {$yc + $side * $pullup_y}]
+    foreach net {sela selb} riser [list [lindex $heads 0] [lindex $heads 3]] index {8 9} {
+        set pullup [device sg13_lv_pmos ${name}_m$index D $riser $pullup_line \
+            w 0.5 l 0.13 nf 1 viasrc 0 viadrn 0 viagate 0 {*}$outward]
+        lassign [pin $pullup S] sx sy
+        lassign [pin $pullup G] gx gy
+        set landing [expr {$pullup_line - $side * 0.45}]
+        via 1 $riser $head narrow
+        vwire metal2 $riser $head $landing
+        vwire metal1 $riser $landing $pullup_line
+        via 1 $riser $landing narrow
+        vwire metal1 $sx $sy [expr {$yc + $side * $ntap_y}]
+        set y [expr {$yc + $side * ($pullup_y + [dict get $pullup_stub $net])}]
+        vstrap metal1 $gx $gy $y
+        stack $gx $y 1 3
+        dict lappend gates $net $gx $y
+    }
 
     # stubs to the segment's tracks
-    foreach net {srca srcb tail} {
-        set y [expr {$yc + $side * ($far_y + [dict get $stub_y $net])}]
+    foreach net {sela selb} {
         set track [dict get $tracks $net]
-        hwire metal3 [dict get $risers $net] $track $y
-        via 3 $track $y narrow
-        dict lappend track_ends $track $y
+        foreach {x y} [dict get $gates $net] {
+            hwire metal3 $x $track $y
+            via 3 $track $y narrow
+            dict lappend track_ends $track $y
+        }
     }
-    return $gy
+    return $bias_y
 }
 
 # Four resistors of the dummy ring, both ends tied to the far channel's tie
 # by a strap beside the body, since metal over a body couples to it
 proc dummy_cell {name x0 yc side} {
-    global pair_x near_y far_y tap_y rhigh_width rhigh_length
+    global pair_x near_y far_y ptap_y rhigh_width rhigh_length
     set near_end [expr {$side > 0 ? "R2" : "R1"}]
     set near [expr {$yc + $side * $near_y}]
     set far  [expr {$yc + $side * $far_y}]
@@ -294,19 +335,18 @@ proc dummy_cell {name x0 yc side} {
         hwire metal1 $rx [expr {$rx + 0.7}] $near
         vwire metal1 [expr {$rx + 0.7}] $near $far
         hwire metal1 $rx [expr {$rx + 0.7}] $far
-        vwire metal1 $rx $far [expr {$yc + $side * $tap_y}]
+        vwire metal1 $rx $far [expr {$yc + $side * $ptap_y}]
     }
 }
 
 # ==============================================================================
-# Logic columns: inverters, segment switches and commutator drivers
+# Logic columns: select drivers and commutator drivers
 # ==============================================================================
 
 # A block of columns, each an NMOS under a PMOS with joined gates and drains,
 # over a substrate tie and under a well tie. Returns the block's levels.
-proc logic_block {name x_left y0 columns width} {
+proc logic_block {name x_left y0 columns width {wp_max 2.4}} {
     set wn_max 4.0
-    set wp_max 2.4
     set levels [dict create]
     dict set levels input  [expr {$y0 + 1.15}]
     dict set levels a1     [expr {$y0 + 0.08 - $wn_max - 0.6}]
@@ -381,38 +421,28 @@ proc column_link {levels from level targets} {
     }
 }
 
-# Inverter, inverter, then the two steering switches of one segment
-proc switch_group {segment x_left y0 buses} {
+# The two select drivers of one segment, sela then selb
+proc select_driver {segment x_left y0 buses} {
     global group_pitch
     if {[string match coarse* $segment]} {
-        set columns {{1 2 vss} {1 2 vss} {4 2.4 tail} {4 2.4 tail}}
+        set columns {{4 4 vss} {4 4 vss}}
     } else {
-        set columns {{0.3 0.6 vss} {0.3 0.6 vss} {0.5 0.3 tail} {0.5 0.3 tail}}
+        set columns {{1 2 vss} {1 2 vss}}
     }
-    set levels [logic_block $segment $x_left $y0 $columns $group_pitch]
-    lassign [dict get $levels x] x0 x1 x2 x3
+    set levels [logic_block $segment $x_left $y0 $columns $group_pitch 4.0]
+    lassign [dict get $levels x] x0 x1
     set input [dict get $levels input]
     set top [dict get $levels top]
 
-    # sela to the second inverter and the first switch, selb to the second
-    column_link $levels $x0 d2 [list $x1 $x2]
-    column_link $levels $x1 d3 [list $x3]
-
-    # tail, joined under the switches
-    set a2 [dict get $levels a2]
-    set tail_x [expr {$x3 + 1.1}]
-    hwire metal2 [expr {$x2 + 0.255}] $tail_x $a2
-    via 2 $tail_x $a2
-    vwire metal3 $tail_x $a2 $top
+    # sela to the second driver
+    column_link $levels $x0 d2 [list $x1]
 
     # risers to the buses
-    set risers [dict create srca [expr {$x2 - 0.5}] srcb [expr {$x3 - 0.5}] tail $tail_x]
-    foreach net {srca srcb} {
-        vwire metal3 [dict get $risers $net] [dict get $levels d1] $top
-    }
-    foreach net {srca srcb tail} {
+    set risers [dict create sela [expr {$x0 - 0.5}] selb [expr {$x1 - 0.5}]]
+    foreach net {sela selb} {
         set x [dict get $risers $net]
         set bus [dict get $buses $segment $net]
+        vwire metal3 $x [dict get $levels d1] $top
         via 2 $x $top
         vwire metal2 $x $top $bus
         via 2 $x $bus turned
@@ -554,12 +584,12 @@ foreach {segment place} $fine_cells {
     set grid([lindex $place 0],[lindex $place 1]) $segment
 }
 
-# tracks: one set a segment in each column it uses
+# select tracks: one pair a segment in each column it uses
 set bus_top [expr {[channel_y -1] + 5.0}]
 set buses [dict create]
 set index 0
 foreach segment $segments {
-    foreach net {srca srcb tail} {
+    foreach net {sela selb} {
         dict set buses $segment $net [expr {$bus_top - $bus_pitch * $index}]
         incr index
     }
@@ -569,7 +599,7 @@ for {set column 0} {$column < 8} {incr column} {
     for {set row 0} {$row < 8} {incr row} {
         set segment $grid($row,$column)
         if {[info exists tracks($column,$segment)]} continue
-        foreach net {srca srcb tail} {
+        foreach net {sela selb} {
             set x [expr {[column_x $column] + 0.5 + $track_pitch * $used}]
             dict set tracks($column,$segment) $net $x
             set track_bus($x) [dict get $buses $segment $net]
@@ -640,11 +670,25 @@ for {set pair 0} {$pair < 4} {incr pair} {
     }
 }
 
-# substrate ties of the far channels
+# Far channels: a substrate tie line on each side of a shared well, which
+# holds a well tie line on each side. The well tie lines run out to vdd.
+set vdd_x [expr {$ring_left - 1.6}]
+set ptap_lines {}
+set ntap_lines {}
 for {set pair -1} {$pair < 4} {incr pair} {
-    set y [expr {[channel_y $pair] + $tap_y}]
-    ptap [expr {$vss_x - 0.3}] $ring_right $y
-    stack $vss_x $y 1 4
+    set boundary [expr {[channel_y $pair] + $tap_y}]
+    foreach side {-1 1} {
+        set y [expr {$boundary + $side * ($tap_y - $ptap_y)}]
+        ptap [expr {$vss_x - 0.3}] $ring_right $y
+        stack $vss_x $y 1 4
+        lappend ptap_lines $y
+        set y [expr {$boundary + $side * ($tap_y - $ntap_y)}]
+        ntap [expr {$vdd_x - 0.3}] $ring_right $y
+        stack $vdd_x $y 1 4
+        lappend ntap_lines $y
+    }
+    rect nwell [expr {$vdd_x - 0.8}] [expr {$boundary - $tap_y + $well_y}] \
+        [expr {$ring_right + 0.5}] [expr {$boundary + $tap_y - $well_y}]
 }
 
 # bias lines of the unit sources
@@ -653,7 +697,7 @@ foreach y $vbn_lines {
     via 3 $vbn_x $y narrow
 }
 
-# segment tracks down to their buses
+# select tracks down to their buses
 foreach x [lsort -real [dict keys $track_ends]] {
     set highest [tcl::mathfunc::max {*}[dict get $track_ends $x]]
     vwire metal4 $x $highest $track_bus($x) $wire
@@ -661,22 +705,22 @@ foreach x [lsort -real [dict keys $track_ends]] {
 }
 
 # ==============================================================================
-# Segment switches along the lower edge
+# Select drivers along the lower edge
 # ==============================================================================
 
-set group_top [expr {$bus_top - $bus_pitch * 45}]
-set group_y0 [expr {$group_top - 5.82 - 2.4 - 0.6}]
+set group_top [expr {$bus_top - $bus_pitch * 30}]
+set group_y0 [expr {$group_top - 5.82 - 4.0 - 0.6}]
 set group_left [expr {$ring_left - 10.0}]
 set index 0
 foreach segment $segments {
     set x [expr {$group_left + $group_pitch * $index}]
-    set select_pin($segment) [switch_group $segment $x $group_y0 $buses]
+    set select_pin($segment) [select_driver $segment $x $group_y0 $buses]
     incr index
 }
 set group_right [expr {$group_left + $group_pitch * 15}]
 
 foreach segment $segments {
-    foreach net {srca srcb tail} {
+    foreach net {sela selb} {
         set xs [dict get $bus_ends $segment.$net]
         hwire metal3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] \
             [dict get $buses $segment $net]
@@ -753,16 +797,18 @@ foreach x [list [expr {$quad_x - 1.8}] [expr {$quad_x + 1.8}]] {
 
 set vss_rail [dict get $group_levels vss]
 set vdd_rail [dict get $group_levels vdd]
-set top_tap [expr {[channel_y 3] + $tap_y}]
+set top_tap [tcl::mathfunc::max {*}$ptap_lines]
 set quad_ties [expr {$quad_a + 14}]
 
-# rails of the switches on to the supply lines at the right
+# rails of the select drivers on to the supply lines at the right
 ptap $group_right [expr {$right_vdd + 0.5}] $vss_rail
 ntap $group_right [expr {$right_vdd + 0.5}] $vdd_rail
 rect nwell $group_right [expr {$vdd_rail - 1.0}] [expr {$right_vdd + 1.0}] [expr {$vdd_rail + 0.6}]
 
 stack $vss_x $vss_rail 1 4
 vwire metal4 $vss_x $vss_rail $top_tap
+stack $vdd_x $vdd_rail 1 4
+vwire metal4 $vdd_x $vdd_rail [tcl::mathfunc::max {*}$ntap_lines]
 stack $right_vss $vss_rail 1 4
 vwire metal4 $right_vss $vss_rail $quad_ties
 stack $right_vdd $vdd_rail 1 4
