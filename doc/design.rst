@@ -336,33 +336,37 @@ one before the next code.
 3.1 Simulation cost
 ------------------------------------------------------------------------------
 
-The CI run of 4c35844 (``.ci/run`` on a clean clone, 8 cores, an empty
-HOME), the first with the extracted array in every bench, took 46 min 24 s
-of wall time and 228.1 CPU minutes (the ``times`` line: 227 min 27.8 s of
-user and 36.0 s of system time for the children), over the budget of 200
-CPU and 45 wall minutes. The CI run of ec6adbf, whose circuits and netlist
-are the same and whose figures agree to the last digit, took 42 min 40 s
-and 201.7 CPU minutes (201 min 11.8 s and 32.5 s). The next table gives
-each bench's CPU minutes, each run's own elapsed time with the machine
-loaded by the other runs, against the CI run of e4a14dd on the schematic
-array.
+The CI run of 6744638 (``.ci/run`` on a clean clone, 8 cores, an empty
+HOME), with the extracted array in every bench, took 47 min 27 s of wall
+time and 220.8 CPU minutes (the ``times`` line: 220 min 16.8 s of user and
+29.7 s of system time for the children), over the budget of 200 CPU and 45
+wall minutes. Two earlier CI runs of the same circuits and netlist, whose
+commits are not on main and whose figures agree to the last digit, took
+46 min 24 s and 228.1 CPU minutes (227 min 27.8 s and 36.0 s) and 42 min
+40 s and 201.7 CPU minutes (201 min 11.8 s and 32.5 s). The next table
+gives each bench's CPU minutes, each run's own elapsed time with the
+machine loaded by the other runs, against the CI run of e4a14dd on the
+schematic array.
 
-================  =====  ==============  ==============  ==============
-Bench             Runs   Extracted,      Extracted,      Schematic,
-                         4c35844         ec6adbf         e4a14dd
-================  =====  ==============  ==============  ==============
-acquire           3      50.3            40.3            38.5
-interpolator      8      83.5            66.9            63.1
-tracking          3      85.3            85.1            77.3
-================  =====  ==============  ==============  ==============
+================  =====  ==========  ==========  ==========  ==========
+Bench             Runs   Extracted,  Extracted,  Extracted,  Schematic,
+                         6744638     first       second      e4a14dd
+                                     earlier     earlier
+================  =====  ==========  ==========  ==========  ==========
+acquire           3      45.0        50.3        40.3        38.5
+interpolator      8      73.4        83.5        66.9        63.1
+tracking          3      93.1        85.3        85.1        77.3
+================  =====  ==========  ==========  ==========  ==========
 
 The array's configuration (layout, DRC, LVS, extraction, three
 array_weights runs and its planted slip) took about 2.7 CPU minutes
 (158.8 s of user time in a run of the same files outside CI). The
-whole-loop rate is about 8.5 CPU s a 10 ns cycle in the acquisitions
-(965 to 1034 s a run for the pre-run and 100 to 112 recorded cycles) and
-about 7.2 CPU s in the tracking runs' scored part (1438 s at typical for
-four runs of about 50 cycles), estimates from the runs' elapsed times.
+whole-loop rate is about 7.6 CPU s a 10 ns cycle in the acquisitions
+(860 to 921 s a run for the pre-run and 100 to 112 recorded cycles) and
+about 7.9 CPU s in the tracking runs' scored part (1576 s at typical for
+four runs of about 50 cycles), estimates from the runs' elapsed times in
+the CI run of 6744638; the first earlier run gave 8.5 and 7.2 (965 to
+1034 s, and 1438 s).
 Alone on the machine, an interpolator run at typical took 432 s on the
 extracted array against 391 s on the schematic (bench runs), about 10 %
 more; in CI the runs took 498 to 716 s, because eight simulations share
@@ -626,8 +630,8 @@ lines 3.6 um apart from the upper quad down to the loads.
 Magic extracts capacitance only. The next table gives each line's total
 extracted wiring capacitance, which replaces the estimates of 30 fF on each
 gate and drain line and 20 fF on each summing line that the schematic
-carried before (netlist of ``make netlist`` at 4c35844, the commit of the CI run in
-README).
+carried before (netlist of ``make netlist`` at 6744638, the commit of the CI
+run in README).
 
 ============  ======  ============  ======
 Line          fF      Line          fF
@@ -651,7 +655,7 @@ segment's select lines carry 320 to 450 fF and each fine segment's 50 to
 The following table gives ``array_weights`` on the extracted array at every
 corner and on the schematic at typical (``signoff run
 signoff/kitap_pi_array.toml`` and ``signoff sim --schematic``, bench runs
-of 4c35844, the commit of the CI run in README).
+of the circuits of 6744638, the commit of the CI run in README).
 
 ===========  ===========  =========  ================  ========
 Corner       Netlist      INL, LSB   Output pole, ns   gm, uS
@@ -702,23 +706,23 @@ both ends on one rail, which carry nothing but added some 730 equations
 netlist as ``extracted``, so every bench that holds the array simulates
 the drawn array among the other blocks' schematics. The next table gives
 the rows that those benches carry on the extracted array and on the
-schematic (the extracted figures from the CI run of 4c35844, the schematic
+schematic (the extracted figures from the CI run of 6744638, the schematic
 ones from the CI run of e4a14dd, whose schematic array steered a segment
 from the lower edge).
 
-========================================  =====  =========  =========  =========
-Figure                                    Limit  typical    slow_cold  fast_hot
-========================================  =====  =========  =========  =========
-Lock, cycles, extracted                   120    69         60         72
-Lock, cycles, schematic                   120    72         66         67
-Interpolator INL, LSB, extracted          3      1.60       1.79       1.38
-Interpolator INL, LSB, schematic          3      0.89       0.73       1.57
+========================================  =====  =============  =========  =========
+Figure                                    Limit  typical        slow_cold  fast_hot
+========================================  =====  =============  =========  =========
+Lock, cycles, extracted                   120    69             60         72
+Lock, cycles, schematic                   120    72             66         67
+Interpolator INL, LSB, extracted          3      1.60           1.79       1.38
+Interpolator INL, LSB, schematic          3      0.89           0.73       1.57
 INL in 5 samples, LSB, extracted          3      1.74 to 2.49
 INL in 5 samples, LSB, schematic          3      1.26 to 1.69
-Phase error, LSB, extracted               4      0.73       3.61       0.36
-Phase error, LSB, schematic               4      1.24       1.42       2.72
-Tracking start, LSB, extracted            8      3.5        3.5        3.5
-========================================  =====  =========  =========  =========
+Phase error, LSB, extracted               4      0.73           3.61       0.36
+Phase error, LSB, schematic               4      1.24           1.42       2.72
+Tracking start, LSB, extracted            8      3.5            3.5        3.5
+========================================  =====  =============  =========  =========
 
 Every row stays met, and the stretch row of 2 LSB at typical reads
 1.60 LSB. The phase error at slow_cold keeps 0.39 LSB of margin. The
@@ -783,7 +787,8 @@ crossings/kitap_crossings.toml startup quadgen slicer_offset
 --corner typical,slow_cold,fast_hot --samples 0 -j 4``, the same commit
 and day); these blocks have not changed since. The array_weights and
 interpolator rows at the crossings come from ``make crossings`` on the
-extracted array of 4c35844, the commit of the CI run in README, the same day, and
+extracted array of the circuits of 6744638, the commit of the CI run in
+README, and
 at the three corners from that CI run. ``interp_headroom`` probes devices
 inside the array, so it runs on the schematic only: its rows come from
 ``signoff sim crossings/kitap_crossings.toml interp_headroom --corner ...

@@ -296,14 +296,16 @@ named.
     bump, 0.13 LSB in this run.
 
 4.21 The extracted array took CI over its budget
-    With the extracted array in every bench the CI run of 4c35844 took
-    228.1 CPU minutes and 46 min 24 s, against 200 and 45. Alone, an
+    With the extracted array in every bench the first CI run, of a commit
+    that is not on main, took 228.1 CPU minutes and 46 min 24 s, against
+    200 and 45. Alone, an
     interpolator run costs about 10 % more on the extraction (432 against
     391 s at typical), but under CI's eight simultaneous runs the runs took
     498 to 716 s, and the acquire, interpolator and tracking benches grew
     by 11.8, 20.4 and 8.0 CPU minutes over the schematic's CI run. The
-    CI run of ec6adbf, with the same circuits, took 201.7 CPU minutes and
-    42 min 40 s, so the cost moves by over 10 % from run to run. The
+    second, with the same circuits, took 201.7 CPU minutes and 42 min 40 s,
+    and the CI run of 6744638, with the same circuits, 220.8 CPU minutes
+    and 47 min 27 s, so the cost moves by over 10 % from run to run. The
     netlist reduction of note 8.12 is the cut made; the miss and the next
     cuts stand in section 3.1 of the design and in ``signoff/pending``.
 

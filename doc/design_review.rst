@@ -190,7 +190,7 @@ following table gives each, with its state in this design.
      - Done: every bench of ``signoff/kitap.toml`` that holds the array
        simulates its extraction. The interpolator reads 1.60, 1.79 and
        1.38 LSB of INL at typical, slow_cold and fast_hot and 1.74 to
-       2.49 LSB in the five typical samples (CI run of 4c35844). The first
+       2.49 LSB in the five typical samples (CI run of 6744638). The first
        floorplan's extraction read 6.51 LSB at typical (design note 8.10)
 
 3. Review of the segmented array
@@ -220,13 +220,14 @@ are given in the table.
        with damped trapezoidal integration, and per-bench CPU minutes of
        50.9 (tracking), 22.7 (acquire) and 40.3 (interpolator, 10 over its
        share) in a CI run of 119.5 CPU minutes (CI run of 3b6628f). With the
-       extracted array in every bench (CI run of 4c35844): about 8.5 CPU s
-       a cycle in the acquisitions and 7.2 in the tracking runs' scored
-       part, and 50.3 (acquire), 83.5 (interpolator) and 85.3 (tracking)
-       CPU minutes in a CI run of 228.1 CPU minutes and 46 min 24 s, and
-       40.3, 66.9 and 85.1 in one of 201.7 CPU minutes and 42 min 40 s (CI
-       run of ec6adbf, the same circuits), against the budget of 200 and
-       45. The miss, its shares and the next cuts are
+       extracted array in every bench (CI run of 6744638): about 7.6 CPU s
+       a cycle in the acquisitions and 7.9 in the tracking runs' scored
+       part, and 45.0 (acquire), 73.4 (interpolator) and 93.1 (tracking)
+       CPU minutes in a CI run of 220.8 CPU minutes and 47 min 27 s; two
+       earlier CI runs of the same circuits, whose commits are not on
+       main, took 228.1 CPU minutes and 46 min 24 s (benches 50.3, 83.5
+       and 85.3) and 201.7 and 42 min 40 s (40.3, 66.9 and 85.1), against
+       the budget of 200 and 45. The miss, its shares and the next cuts are
        in the design, section 3.1, and in ``signoff/pending``
    * - R12
      - A segment merged by summed width simulates a different rhigh, about

@@ -21,7 +21,7 @@ The analog blocks are hand-written SPICE subcircuits in `spice/`, one cell a fil
 
 ## Results
 
-pi_array is drawn, signed off in its own configuration (`signoff/kitap_pi_array.toml`), and simulated as extracted in every bench of the loop's configuration, among the other blocks' schematics. Unless a row says otherwise, the figures come from the CI run, which is `.ci/run` on a clean clone of commit ec6adbf (8 cores, an empty HOME). That run ended SIGNOFF PASS for `kitap_pi_array` and SIGNOFF OPEN (exit 0) for `kitap`, with only the rows of the model, the finished logic and the flow open, and all 39 Tcl tests passed. It took 42 min 40 s of wall time and 201.7 CPU minutes (201 min 11.8 s of user and 32.5 s of system time), 1.7 CPU minutes over the budget of 200: see the cost paragraph below. The CI run of 4c35844, whose circuits and netlist are the same, gave every figure to the last digit.
+pi_array is drawn, signed off in its own configuration (`signoff/kitap_pi_array.toml`), and simulated as extracted in every bench of the loop's configuration, among the other blocks' schematics. Unless a row says otherwise, the figures come from the CI run, which is `.ci/run` on a clean clone of commit 6744638 (8 cores, an empty HOME). That run ended SIGNOFF PASS for `kitap_pi_array` and SIGNOFF OPEN (exit 0) for `kitap`, with only the rows of the model, the finished logic and the flow open, and all 39 Tcl tests passed. It took 47 min 27 s of wall time and 220.8 CPU minutes (220 min 16.8 s of user and 29.7 s of system time), 20.8 CPU minutes and 2 min 27 s over the budget of 200 CPU and 45 wall minutes: see the cost paragraph below. Two earlier CI runs of the same circuits and netlist, whose commits are not on main, gave every figure to the last digit.
 
 The loop's rows are given in the following table. Extracted means the drawn array's extraction in the bench; the schematic figures are from the CI run of e4a14dd, whose array steered each segment from the lower edge.
 
@@ -60,7 +60,7 @@ Each cell steers its own unit current: its source, switches and pull-ups sit bey
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-Cost: in the CI run of ec6adbf the three acquisitions took 40.3 CPU minutes, the eight interpolator runs 66.9 and the three tracking corners 85.1 (each run's own elapsed time, one thread, on the loaded machine), against 38.5, 63.1 and 77.3 on the schematic array; the array's configuration took about 2.7. The whole run is 1.7 CPU minutes over the budget of 200 CPU minutes and inside its 45 minutes on 8 cores, which is meant to keep CI inside 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured. The CI run of 4c35844, with the same circuits, took 228.1 CPU minutes and 46 min 24 s (acquire 50.3, interpolator 83.5, tracking 85.3), so the cost moves by over 10 % from run to run on this machine. The shares, the cuts made and the next ones are in `doc/design.rst`, section 3.1, and the miss is listed in `signoff/pending` (`ci_cost`). `make test` took the 42 min 40 s of that CI run. `make demo` runs one acquisition on one core, about 13 to 17 minutes by the acquire bench's 40.3 to 50.3 CPU minutes for three corners in the two CI runs; it was not timed on its own.
+Cost: in the CI run of 6744638 the three acquisitions took 45.0 CPU minutes, the eight interpolator runs 73.4 and the three tracking corners 93.1 (each run's own elapsed time, one thread, on the loaded machine), against 38.5, 63.1 and 77.3 on the schematic array (CI run of e4a14dd); the array's configuration took about 2.7. The whole run is 20.8 CPU minutes over the budget of 200 CPU minutes and 2 min 27 s over its 45 minutes on 8 cores, which is meant to keep CI inside 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured. The two earlier CI runs of the same circuits took 228.1 CPU minutes and 46 min 24 s (acquire 50.3, interpolator 83.5, tracking 85.3) and 201.7 CPU minutes and 42 min 40 s (40.3, 66.9, 85.1), so the cost moves by over 10 % from run to run on this machine. The shares, the cuts made and the next ones are in `doc/design.rst`, section 3.1, and the miss is listed in `signoff/pending` (`ci_cost`). `make test` took the 47 min 27 s of that CI run. `make demo` runs one acquisition on one core, about 13 to 17 minutes by the acquire bench's 40.3 to 50.3 CPU minutes for three corners in the three CI runs; it was not timed on its own.
 
 ## Use
 
