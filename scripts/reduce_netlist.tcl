@@ -107,7 +107,9 @@ foreach line $lines {
     }
     if {[string equal -nocase [string index [lindex $fields 0] 0] c]} {
         lassign $fields name a b value
-        if {![regexp {^([-+0-9.eE]+)([afpn]?)} $value - number unit]} {
+        if {[llength $fields] != 4
+            || ![regexp {^([-+0-9.eE]+)([afpn]?)$} $value - number unit]
+            || ![string is double -strict $number]} {
             puts stderr "reduce_netlist: unread capacitor: $line"
             exit 1
         }
