@@ -343,7 +343,10 @@ time and 220.8 CPU minutes (the ``times`` line: 220 min 16.8 s of user and
 wall minutes. Two earlier CI runs of the same circuits and netlist, whose
 commits are not on main and whose figures agree to the last digit, took
 46 min 24 s and 228.1 CPU minutes (227 min 27.8 s and 36.0 s) and 42 min
-40 s and 201.7 CPU minutes (201 min 11.8 s and 32.5 s). The next table
+40 s and 201.7 CPU minutes (201 min 11.8 s and 32.5 s). The CI run of
+5b2e27e, whose netlist is the same, gave the same figures in 49 min 30 s
+and 235.8 CPU minutes (235 min 13.8 s and 32.6 s), its benches 47.8
+(acquire), 80.1 (interpolator) and 98.0 (tracking). The next table
 gives each bench's CPU minutes, each run's own elapsed time with the
 machine loaded by the other runs, against the CI run of e4a14dd on the
 schematic array.

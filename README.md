@@ -60,7 +60,7 @@ Each cell steers its own unit current: its source, switches and pull-ups sit bey
 
 ![Code against cycle, acquire bench at typical](doc/acquire_typical.png)
 
-Cost: in the CI run of 6744638 the three acquisitions took 45.0 CPU minutes, the eight interpolator runs 73.4 and the three tracking corners 93.1 (each run's own elapsed time, one thread, on the loaded machine), against 38.5, 63.1 and 77.3 on the schematic array (CI run of e4a14dd); the array's configuration took about 2.7. The whole run is 20.8 CPU minutes over the budget of 200 CPU minutes and 2 min 27 s over its 45 minutes on 8 cores, which is meant to keep CI inside 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured. The two earlier CI runs of the same circuits took 228.1 CPU minutes and 46 min 24 s (acquire 50.3, interpolator 83.5, tracking 85.3) and 201.7 CPU minutes and 42 min 40 s (40.3, 66.9, 85.1), so the cost moves by over 10 % from run to run on this machine. The shares, the cuts made and the next ones are in `doc/design.rst`, section 3.1, and the miss is listed in `signoff/pending` (`ci_cost`). `make test` took the 47 min 27 s of that CI run. `make demo` runs one acquisition on one core, about 13 to 17 minutes by the acquire bench's 40.3 to 50.3 CPU minutes for three corners in the three CI runs; it was not timed on its own.
+Cost: in the CI run of 6744638 the three acquisitions took 45.0 CPU minutes, the eight interpolator runs 73.4 and the three tracking corners 93.1 (each run's own elapsed time, one thread, on the loaded machine), against 38.5, 63.1 and 77.3 on the schematic array (CI run of e4a14dd); the array's configuration took about 2.7. The whole run is 20.8 CPU minutes over the budget of 200 CPU minutes and 2 min 27 s over its 45 minutes on 8 cores, which is meant to keep CI inside 120 minutes on a 2-core machine; what a 2-core machine takes has not been measured. The two earlier CI runs of the same circuits took 228.1 CPU minutes and 46 min 24 s (acquire 50.3, interpolator 83.5, tracking 85.3) and 201.7 CPU minutes and 42 min 40 s (40.3, 66.9, 85.1), and the CI run of 5b2e27e, whose netlist is the same, 235.8 CPU minutes and 49 min 30 s (47.8, 80.1, 98.0), with every figure the same, so the cost moves by over 10 % from run to run on this machine. The shares, the cuts made and the next ones are in `doc/design.rst`, section 3.1, and the miss is listed in `signoff/pending` (`ci_cost`). `make test` took the 47 min 27 s of that CI run. `make demo` runs one acquisition on one core, about 13 to 17 minutes by the acquire bench's 40.3 to 50.3 CPU minutes for three corners in the three CI runs; it was not timed on its own.
 
 ## Use
 
